@@ -1,0 +1,32 @@
+* TSPC divide-by-2 with its idle state forced
+
+.subckt tspc_div2 VDD VSS CLK TEST_EN OUT
+
+* Sizes are set by the first stage, which must toggle at 3.72 GHz at slow (1.2 x 3.1 GHz).
+* With 1 um devices it failed at 4.2 GHz at slow; these divide to 4.2 GHz there.
+
+* first stage, input from QB
+XMP1 A QB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMP2 X CLK A VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN1 X QB VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+
+* second stage
+XMP3 Y CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN2 Y X B VSS sg13_lv_nmos w=2u l=0.13u
+XMN3 B CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* third stage
+XMP4 QB Y VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMN4 QB CLK C VSS sg13_lv_nmos w=2u l=0.13u
+XMN5 C Y VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* idle state
+* With TEST_EN = 0 and CLK held low, QB would float to mid-rail. Holding it high drives X low
+* and Y high, so every node is defined and the stage restarts from this state.
+XMPR QB TEST_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* output inverter, low while idle, drives the next stage's 7 um of clock gates
+XMP6 OUT QB VDD VDD sg13_lv_pmos w=3u l=0.13u
+XMN6 OUT QB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+.ends tspc_div2

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it at the worst corner and reported only faults they could show. The table
+keeps each finding with its failing case, how serious it is, what the plan does about it, and the
+test or run in this project that covers it. A second round read the revised plan and added S1 and
+S2. Where the covering test is not built yet, the row says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the varactor gates at the tank's common mode, both states sit on the slopes of the
+       PMOS C-V curve. The high state loses 10 to 15 % at 1.08 V and -40 C and the low state
+       gains up to a third at the fast amplitude, leaving 1.4 % margin at code 255.
+     - Coverage at risk
+     - The bank is AC-coupled through one MIM per side and biased at VB. The orientation and VB
+       come from the unit-cell C-V bench, and the frequency plan from its worst pair of states.
+     - ``benches/cv_unit.sp`` (figures in ``doc/notes/varactor.md``); core bench at three
+       corners; coverage rows.
+   * - R2
+     - The start-up margin was counted on raw gm. With a gate coupling ratio, gds, the bias
+       resistors and the control nodes' 2f loss, the pair's negative conductance at slow and
+       code 0 barely exceeds the tank loss and growth takes 23 to 77 ns or never ends.
+     - Blocks start-up
+     - Gates tied straight to the opposite drains. The pair is sized for gm/2 - gds/2 of at
+       least 1.5 times every loss at slow, code 0, at the top source's start-up current.
+     - Core bench at slow, code 0 (``startup`` row, printed margin).
+   * - R3
+     - A supply-fed replica gave 9.5 to 13 mA of core current at typical, 13 to 18 mW in test
+       mode.
+     - Power at risk
+     - Pair current set by the top source under amplitude control. gm_bias biases the loop and
+       has its own start-up row.
+     - ``power`` row; ``bias_startup`` row at every corner.
+   * - R4
+     - With the centre tap at VDD the drains peak near 1.9 V at fast, above the 1.5 V rating of
+       lv devices.
+     - Reliability
+     - Centre tap fed by a PMOS source, so the tank's common mode is the pair's Vgs. Swing
+       regulated to 0.8 V differential.
+     - Core bench prints ``stress_v`` from t = 0 and holds it to the project's row ``stress``.
+   * - R5
+     - The planned CI took about 280 CPU-minutes, over the 30-minute aim on 8 cores.
+     - CI time
+     - Sweep by superposition, testmode stops at DONE, few nodes saved, honest per-run budgets.
+     - CI wall time in each closing note.
+   * - R6
+     - The offset between test mode and normal operation (mode pull) was measured nowhere.
+     - Test accuracy
+     - The divider's input capacitance is kept equal in both modes. The core bench toggles
+       TEST_EN and prints the change.
+     - Core bench figure ``mode_pull_mhz``; ``benches/div_cin.sp``.
+   * - R7
+     - A 2.3 ns DIVCLK constraint is below 7.0 GHz / 16.
+     - Timing
+     - 2.2 ns.
+     - Flow rows (flow not built yet).
+   * - R8
+     - The shared control node of a unit cell carries the varactors' 2f current, up to 0.2 mA
+       at 10 GHz, dissipating up to 1.7 mW over the array and spoiling the LSB ratios.
+     - Start-up and steps at risk
+     - About 100 fF of MOS decoupling on each control node, with its loss counted in the start-up
+       budget.
+     - Unit-cell bench (loss in both states); core bench start-up; sweep steps (not built yet).
+   * - R9
+     - The tail-less pair's swing is set by the supply, about 2 V differential. The varactor
+       ratio collapses and code 255 misses 5.85 GHz at typical and fast.
+     - Blocks coverage
+     - Amplitude loop: peak detector and OTA set the top source's current, so the swing is held
+       near 0.8 V differential.
+     - Core bench ``loop_settle_ns`` and swing at both codes.
+   * - R10
+     - The counter's sequence was open: a second START adds to the count, a clear on DIVCLK
+       loses a count or hangs on a dead oscillator, and DONE waits for DIVCLK.
+     - Test count at risk
+     - START synchronised and edge-detected with an asynchronous clear released before the
+       window. DONE a fixed two REFCLK cycles after the window. SDO moves after falling SCK.
+     - Counter bench (two windows, dead DIVCLK, START during a window, SCK at its limit).
+   * - R11
+     - The 1 mV start-up stimulus had three readings, giving start-up times from 11.7 to 21.5 ns
+       for one circuit.
+     - Start-up figure ambiguous
+     - One form in every deck: ``.ic`` of 1 mV across P and N with ``uic``, a 1 ns supply ramp,
+       time from the ramp's end.
+     - Core and testmode decks.
+   * - R12
+     - With TEST_EN low and the TSPC clock held, dynamic nodes float to mid-rail and draw 10 to
+       66 uA.
+     - Idle current
+     - Dynamic nodes forced to fixed levels while TEST_EN is low. Idle current taken after a
+       long transient.
+     - ``benches/testpath_idle.sp`` at fast.
+   * - R13
+     - A sweep at one fixed drive amplitude misstates the steps by up to 2x and the absolute
+       capacitance moves with the time step and method.
+     - Steps and model at risk
+     - Each cell driven at the regulated swing, one fixed step and method, checked against whole
+       transients at codes 0, 128 and 255.
+     - Sweep bench (not built yet); ``model_agreement``.
+   * - R14
+     - A step from code 0 to 255 raises the envelope by f255/f0 at once, so a bound on overshoot
+       cannot be met by any loop.
+     - Row unmeetable
+     - The row bounds settling to 5 % within 30 ns. Frequency windows start 40 ns after a step.
+     - Core bench ``loop_settle_ns``.
+   * - R15
+     - A class-C pair under a loop with only lags has a growing envelope pole and squegs.
+     - Blocks loop stability
+     - The loop sets a PMOS current source at the centre tap, so the envelope pole is in the
+       left half-plane and the loop only trims.
+     - Core bench ``loop_settle_ns`` and swing.
+   * - R16
+     - With the varactor gate on the bank node no VB keeps both states clear of the threshold at
+       1.08 V.
+     - Coverage at risk
+     - VB from a PMOS threshold replica, swing regulated, and the well-on-bank orientation
+       measured as well.
+     - Unit-cell C-V bench, both orientations and both supply ends.
+   * - R17
+     - The 1 mV seed decays while the pair waits for its bias. With 10 ns for gm_bias start-up
+       takes about 54 ns.
+     - Start-up at risk
+     - The top source's gate is pulled to VSS by a resistor until the OTA takes over, so the pair
+       has its current within 2 ns.
+     - Core bench ``t_on_ns`` beside ``t_start_ns``.
+   * - R18
+     - The bank's DC bias settles through the VB resistors with tau of 45 to 50 ns, so early
+       frequency windows read wrong. Faster resistors add loss budgeted nowhere.
+     - Coverage and start-up at risk
+     - VB from a buffer through about 1 kohm, its loss in the budgets. Windows start 40 ns after
+       power-up or a step.
+     - Core bench window timing.
+   * - S1
+     - Coverage, start-up and step rows are judged on the schematic core with estimated wire
+       loads. An array, coupling MIMs and tank lines that add 90 fF per side beyond the estimate
+       would move code 255 below 5.85 GHz while ``coverage_high`` still passes.
+     - Coverage at risk
+     - Those rows stay in ``signoff/pending`` until the core and sweep benches simulate the
+       extracted core.
+     - Pending rows ``extracted:*``; the core layout (not drawn yet).
+   * - S2
+     - At every power-up the pair has its full current within 2 ns while the amplitude loop
+       waits for gm_bias, so at fast and code 255 the swing is unregulated for several ns.
+     - Reliability
+     - SEE_S2
+     - Core bench ``stress_v`` from t = 0, held to 1.5 V by the project's row ``stress``.

@@ -1,0 +1,51 @@
+# Testmode bench
+
+`benches/testmode.sp` runs the whole macro (`anavarlc`, every analog block on transistors) with
+the counter in d_cosim and checks that the latched count equals f x window / 16 within one count.
+The post is `meas/testmode_post.py`.
+
+## Set-up
+
+| Item | Value |
+|---|---|
+| supply | ramp from 0 to vdd in 1 ns through 0.5 ohm, metered at the macro pin |
+| start-up | `.ic` of 1 mV across OUTP and OUTN with `uic`, times counted from the ramp's end |
+| IBIAS | {ibias} from a host current source with a compliance of vdd |
+| D[7:0], TEST_EN | host logic through 1 kohm, rising with the supply, TEST_EN = 1 |
+| OUTP, OUTN | 15 fF MIM each (LO load) |
+| DIVCLK | 20 fF of wire and the counter's clock pin (an inverter) |
+| REFCLK | 50 MHz through 50 ohm, 100 ps edges, first rising edge at 1 ns after the ramp |
+| RST_N | pulsed low 0.2 to 0.6 ns into the run (see counter-cosim) |
+| START | rises at the ramp's end, WSEL = 0 (4 cycles), SCK held low |
+
+The counter's sequence puts the window on the REFCLK edges at 41 and 121 ns after the ramp and
+DONE at 161 ns. The run stops 1.5 ns later.
+
+## Post
+
+The post finds DONE's rising edge and the REFCLK edge that launched it, and places the window
+on the edges 6 and 2 cycles before. It fails unless that window opens on the third REFCLK edge
+after START, as the RTL does, and unless DIVCLK has run for at least three cycles within 5 % of
+f/16 before the window opens. The tank frequency f comes from the rising zero crossings of
+OUTP - OUTN inside the window, in the same run. COUNT is read 0.5 ns after DONE.
+
+| Figure | Meaning |
+|---|---|
+| count | latched COUNT |
+| f_ghz | tank frequency over the window |
+| window_ns | window length from the REFCLK edges |
+| count_err | count - f x window / 16 (rows test_count, main_tt, main: within 1) |
+| p_mw | mean of v(VDD) i(VDD) + v(IBIAS) i(IBIAS) over the window (row power: at most 15 mW) |
+| t_start_ns, t_open_ns, t_done_ns | START, window opening and DONE, from the ramp's end |
+| t_divclk_ns | first DIVCLK edge from which DIVCLK runs steadily |
+
+## Run time
+
+XSPICE lowers `trtol` from 7 to 1 for the whole circuit as soon as there is an A device, which
+shrinks every time step. The deck sets `xtrtol=7`, which restores the value that the other decks
+use. The bridges and d_cosim add their own breakpoints at each event, so the digital timing is
+not loosened. On the light development top (the encoder, a plain cross-coupled LC oscillator and
+the real test path; scratch configuration, bench tm_light, tt, code 128) the run took 9.0 min
+with trtol at 1 and 3.8 min with 7. The frequency moved from 5.861 to 5.822 GHz and count_err
+from -0.30 to -0.11, with the count at 29 in both. Because f and the count come from the same
+run, the step size moves both together.
