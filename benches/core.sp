@@ -7,7 +7,6 @@
 .param ttest={tstep+61n}
 .param tstop={ttest+13n}
 .param last_code={255-first_code}
-.param bit0={first_code-2*floor(first_code/2)}
 
 * supply through 0.5 ohm
 Vsup vsrc 0 pwl(0 0 {tramp} {vdd})

@@ -94,7 +94,9 @@ adac [ddone dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+* reltol 3e-4 rather than the usual 1e-4 keeps code 255 under 12 minutes (15.3 to 10.8 min at
+* tt). The tank frequency moves by about 1 %, but the count and f come from the same waveform.
+option reltol=3e-4 method=gear
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices are present. The bridges
 * and d_cosim put breakpoints at their own events, so we keep the 7 of the other decks.
 set xtrtol=7

@@ -3,6 +3,8 @@
 
 * set point, CT plus I x R
 XmSet RG PB VDD VDD sg13_lv_pmos w=2u l=0.5u
+* rhigh, not rppd: its negative temperature coefficient cancels most of the rise of the
+* constant-gm current, so the swing moves less over the corners.
 XrSet RG CT VSS rhigh w=0.5u l=4.2u
 
 * peak detector on P and N

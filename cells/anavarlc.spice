@@ -15,7 +15,7 @@ Xcore OUTP OUTN CT VG VB
 * amplitude loop and references
 Xloop OUTP OUTN CT VG PB NB VDD VSS amp_loop
 Xgmb PB NB VDD VSS gm_bias
-Xvb VB PB VDD VSS vb_buf
+Xvb VB NB VDD VSS vb_buf
 
 * test path
 Xbias VDD VSS IBIAS TEST_EN TB bias

@@ -17,12 +17,13 @@ XcFixP P VSS cap_cmim w=14.7u l=14.7u
 XcFixN N VSS cap_cmim w=14.7u l=14.7u
 
 * bank coupling and bias feeds
-* 8 pF a side keeps the top step under 13 MHz at fast
+* 8 pF a side, sized for the top step at fast
 XcBankP P BP cap_cmim w=73u l=73u
 XcBankN N BN cap_cmim w=73u l=73u
-* 1 kohm feeds: about 10 ns with the coupling MIM and the bank
-XrFeedP BP VB VSS rppd w=1u l=3.6u
-XrFeedN BN VB VSS rppd w=1u l=3.6u
+* 500 ohm feeds: about 5 ns with the coupling MIM and the bank, since a bank bias that lags
+* a code step drives the high-C cells out of inversion at slow
+XrFeedP BP VB VSS rppd w=1u l=1.65u
+XrFeedN BN VB VSS rppd w=1u l=1.65u
 
 * wire loads, estimated: tank lines 30 fF, bank lines across the array 80 fF,
 * row and column lines 25 fF each

@@ -21,7 +21,7 @@ WINDOW_TEST = (T_TEST + 4e-9, T_STOP)
 # Tank loss terms for the start-up margin
 COIL_L = 1.0e-9
 COIL_R = 2 * 1.728
-FEED_R = 1e3
+FEED_R = 500.0
 COUPLING = 0.78
 BANK_LOSS = 0.1e-3
 

@@ -5,8 +5,9 @@ The testmode bench runs `rtl/counter.sv` inside ngspice through d_cosim and Icar
 
     sh rtl/build_cosim.sh
 
-which writes `build/cosim/counter.vvp`. The deck names it as `$ROOT/build/cosim/counter.vvp`,
-which signoff replaces with the project root and links into the run folder.
+which writes `build/cosim/counter.vvp` (`make cosim` builds the same file). The deck names it
+as `$ROOT/build/cosim/counter.vvp`, which signoff replaces with the project root and links into
+the run folder.
 
 ## Bridges
 

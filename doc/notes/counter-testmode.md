@@ -49,3 +49,37 @@ the real test path; scratch configuration, bench tm_light, tt, code 128) the run
 with trtol at 1 and 3.8 min with 7. The frequency moved from 5.861 to 5.822 GHz and count_err
 from -0.30 to -0.11, with the count at 29 in both. Because f and the count come from the same
 run, the step size moves both together.
+
+The whole macro costs more. On a development top with every block as it stands (encoder, coil,
+core with the bank, amplitude loop, gm_bias, VB buffer, bias and test path), tt, code 255 took
+15.3 min with reltol 1e-4, over the 12 minutes allowed, while code 0 took 10.6 min. Most steps
+at code 255 are set by the truncation error (median 4.4 ps), not by the 5 ps cap, and a run with
+an 8 ps cap was slower still (stopped after 15 min). With reltol 3e-4 the same run took
+10.8 min. The frequency moved from 6.273 to 6.350 GHz and count_err from -0.36 to +0.25, so the
+deck uses 3e-4. Because count and f come from the same waveform, the tolerance moves both
+together. Note that the frequency itself moves by 1.2 % between these tolerances.
+
+## Results
+
+Schematic runs on the development top described above, with this deck except for the include
+line (development configuration, bench tm_full). That top differs from `cells/anavarlc.spice` in
+one connection: it feeds the NB port of vb_buf from gm_bias's NB, where the top level feeds it PB. The first two rows ran with reltol
+1e-4, the others with 3e-4. Run times are CPU minutes on a machine shared with four to six other
+ngspice runs.
+
+| Corner | Code | count | f_ghz | count_err | p_mw | t_divclk_ns | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 23 | 4.683 | -0.42 | 8.01 | 6.9 | 10.6 min |
+| slow | 0 | 23 | 4.600 | +0.00 | 5.81 | 10.6 | 10.1 min |
+| tt | 255 | 32 | 6.350 | +0.25 | 6.27 | 4.2 | 10.8 min |
+| slow | 255 | 31 | 6.346 | -0.73 | 4.53 | 7.4 | 11.7 min |
+| fast | 0 | 24 | 4.751 | +0.25 | 11.46 | 3.1 | 12.1 min |
+| fast | 255 | 32 | 6.264 | +0.68 | 10.77 | 3.0 | 12.3 min |
+
+With the top level as committed (`cells/anavarlc.spice`, configuration anavarlc, bench testmode,
+tt, code 128) the run gave count 26, f = 5.288 GHz, count_err = -0.44 and p_mw = 7.36, with
+DIVCLK steady from 4.3 ns, in 11.9 min.
+
+Every run opened its window at 41.0 ns and raised DONE at 161.05 ns after the ramp. Both fast
+runs were slightly over the 12 minutes allowed (99 % of the steps at fast, code 0 sit at the
+5 ps cap), so the run time has no margin yet.

@@ -1,0 +1,76 @@
+# Core results on the schematic
+
+Every figure here comes from the `core` bench on the schematic, run with `signoff sim` in a
+development configuration, one first_code per run. That configuration includes a development top
+level with the same subcircuit name and ports as the macro. It holds coil, core, amp_loop, gm_bias
+and vb_buf, a behavioural stand-in for the encoder (bench-side sources that decode D[7:0] through
+2 kohm and 5 fF) and kit MIMs of 15 fF a side for the divider input. One run (marked int) used the
+integrated top level instead, with the real encoder and test path. No crossing corner, no
+mismatch sample and no extracted netlist was run.
+
+## Blocks
+
+| Cell | Ports |
+|---|---|
+| coil | P N CT |
+| core | P N CT VG VB RF0..RF7 RP0..RP7 C0..C7 DH DQ VDD VSS |
+| var_unit, var_half, var_quarter | BP BN RF RP C VDD VSS |
+| amp_loop | P N CT VG PB NB VDD VSS |
+| gm_bias | PB NB VDD VSS |
+| vb_buf | VB NB VDD VSS |
+
+The half and quarter cells use the unit's decoder with RF = DH (or DQ) and RP = C = VSS, and unit
+63 has all three inputs at VSS, so it stays at high capacitance.
+
+## Runs
+
+The design changed twice during the corner runs. Revision A had 1 kohm bank feeds and a 500 ohm
+VB sink. Revision B, the one in the cells now, has 500 ohm feeds and a 300 ohm sink. Revision C
+added twice the OTA tail current to B. It shortened the slow settling by only 0.7 ns and pushed
+gm_bias to 11.1 ns at slow, so it was taken back out. Slow with first_code = 0 has not been run
+on revision B.
+
+| Run | Rev | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_on (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | A | 4.691 | 6.354 | 30.1 | 0.82 / 0.88 | 2.98 | 0.11 | 5.07 | 12.0 | 1.64 | 2.38 | 5.59 / 3.79 |
+| tt, 255 | A | 4.690 | 6.349 | 30.1 | 0.82 / 0.88 | 2.90 | 0.14 | 5.06 | 11.6 | 1.41 | 2.38 | 5.59 / 3.80 |
+| tt, 0, int | A | 4.698 | 6.371 | 30.2 | 0.82 / 0.88 | 2.87 | 0.10 | 5.14 | 12.2 | 1.64 | 2.39 | 5.58 / 3.78 |
+| slow, 0 | A | 4.635 | 6.345 | 31.1 | 0.65 / 0.88 | 4.10 | 0.46 | 9.44 | 16.8 | 1.63 | 1.88 | 4.20 / 3.13 |
+| slow, 255 | A | 4.632 | 6.337 | 31.1 | 0.68 / 0.89 | 4.86 | 0.54 | 9.21 | 36.4 | 1.43 | 1.88 | 4.30 / 3.20 |
+| fast, 0 | A | 4.745 | 6.223 | 26.9 | 0.90 / 0.95 | 2.68 | 0.00 | 2.34 | 8.9 | 1.67 | 2.72 | 7.04 / 5.44 |
+| fast, 255 | A | 4.745 | 6.222 | 26.9 | 0.90 / 0.95 | 2.18 | 0.00 | 2.18 | 9.4 | 1.45 | 2.72 | 7.04 / 5.44 |
+| tt, 0 | B | 4.688 | 6.366 | 30.4 | 0.80 / 0.87 | 4.27 | 0.16 | 4.77 | 11.6 | 1.64 | 2.22 | 6.12 / 4.44 |
+| slow, 255 | B | 4.630 | 6.348 | 31.3 | 0.65 / 0.84 | 5.62 | 0.58 | 9.09 | 32.3 | 1.44 | 1.76 | 4.52 / 3.47 |
+| fast, 0 | B | 4.742 | 6.269 | 27.7 | 0.89 / 0.94 | 3.36 | 0.00 | 2.36 | 8.7 | 1.62 | 2.54 | 7.92 / 6.37 |
+| fast, 255 | B | 4.742 | 6.269 | 27.7 | 0.89 / 0.94 | 2.31 | 0.00 | 2.24 | 8.9 | 1.48 | 2.54 | 7.92 / 6.37 |
+| slow, 255 | C | 4.630 | 6.349 | 31.3 | 0.65 / 0.84 | 5.62 | 0.58 | 11.08 | 31.6 | 1.44 | 1.76 | 4.51 / 3.46 |
+| fast, 0 | C | 4.742 | 6.269 | 27.7 | 0.89 / 0.94 | 3.26 | 0.00 | 3.05 | 8.2 | 1.62 | 2.54 | 8.00 / 6.41 |
+
+Settle is `loop_settle_ns` after the step away from first_code, and Margin is
+`startup_margin_x`, gm/2 - gds/2 over the estimated code 0 tank loss (see the slow headroom note).
+The supply current is that of the whole development top level (core, amp_loop, gm_bias and
+vb_buf). Each run took about 6 to 8 minutes of one CPU, and 11 minutes for the integrated top.
+
+## Against the targets
+
+- Coverage: met with margin at the three corners (code 0 at most 4.75 GHz, code 255 at least
+  6.22 GHz, 6.27 GHz at fast on revision B). The crossings are estimated in the varactor note, with about 0.2 % to spare at the
+  top.
+- Tuning range at typical: 30.1 to 30.4 %.
+- Start-up: 2.2 to 5.6 ns to 600 mV, t_on under 0.6 ns, margin 1.76 or more at slow.
+- gm_bias: 9.1 to 9.4 ns at slow in the core bench, which meets the 10 ns limit with little to
+  spare. The gm_bias bench gives 9.41, 5.51 and 2.91 ns at slow, tt and fast.
+- Loop settling: met at typical and fast. At slow the step from 255 to 0 takes 32 to 36 ns,
+  over the 30 ns limit, because the swing at code 0 sags while the bank bias recovers and the
+  loop has little gain there.
+- Swing: 0.65 to 0.68 V at slow, code 0 (under 0.7 V) and 0.94 to 0.95 V at fast, code 255 (over
+  0.9 V).
+  See the set point note.
+- Stress: over 1.5 V at power-up at code 0 (tt and fast) and on the varactors after the step to
+  255 at every corner. See the stress note.
+- Current: 5.6 to 6.1 mA at typical, code 0, over the 4.5 mA budget for the core. The power row
+  (15 mW in test mode) still has room.
+- mode_pull_mhz: the stand-in divider input does not change with TEST_EN, so the figure of the
+  development runs is the drift of the frequency between the two windows (up to 1.4 MHz in
+  revision A, under 0.05 MHz in revision B). The integrated run with the real divider gave
+  -0.87 MHz, which still includes that drift of revision A.
