@@ -19,8 +19,7 @@ build/.setup: requirements.txt
 cosim: build/cosim/counter.vvp
 
 build/cosim/counter.vvp: rtl/counter.sv
-	mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	sh rtl/build_cosim.sh
 
 # Whole macro at typical and code 128: frequency, count and power
 main: setup cosim

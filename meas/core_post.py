@@ -26,6 +26,11 @@ COUPLING = 0.78
 BANK_LOSS = 0.1e-3
 
 
+WAVE_COLUMNS = (
+    "time", "v(outp)", "v(outn)", "v(vdd)", "i(vsup)", "v(xdut.ct)", "v(xdut.vg)",
+    "v(xdut.xcore.bp)", "v(xdut.xcore.bn)", "v(xdut.xgmb.rs)")
+
+
 def run_figures(log_text):
     values = {}
     for name in ("pair_ia", "pair_ib", "pair_ic", "first_code"):
@@ -35,20 +40,10 @@ def run_figures(log_text):
     return values
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    raw = waveform.read_wrdata(os.path.join(folder, "core_wave.txt"))
-    data = {name.lower(): value for name, value in raw.items()}
-    try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            logged = run_figures(handle.read())
-    except OSError:
-        logged = {}
-    first_code = os.environ.get("SIGNOFF_FIRST_CODE")
-    first_code = float(first_code) if first_code is not None else logged.get("first_code")
-    if first_code is None:
-        raise waveform.WaveformError("first_code is neither in the environment nor in run.log")
-
+def measure(data, first_code, replica):
+    """Figures of one run, in print order. The replica figures need pair_ia, pair_ib and pair_ic
+    from run.log and are left out without them."""
+    figures = {}
     t = data["time"]
     vp, vn = data["v(outp)"], data["v(outn)"]
     vdiff = vp - vn
@@ -62,64 +57,83 @@ def main():
     swing_after = waveform.mean(t_env, a_env, *WINDOW_AFTER)
     if first_code < 128:
         f_low, f_high, swing_low, swing_high = f_before, f_after, swing_before, swing_after
+        window_low, window_high = WINDOW_BEFORE, WINDOW_AFTER
     else:
         f_low, f_high, swing_low, swing_high = f_after, f_before, swing_after, swing_before
-    waveform.figure("f_min_ghz", f_low / 1e9)
-    waveform.figure("f_max_ghz", f_high / 1e9)
-    waveform.figure("tuning_pct", 200 * (f_high - f_low) / (f_high + f_low))
-    waveform.figure("swing_code0_v", swing_low)
-    waveform.figure("swing_code255_v", swing_high)
-    waveform.figure("mode_pull_mhz", (f_test - f_after) / 1e6)
+        window_low, window_high = WINDOW_AFTER, WINDOW_BEFORE
+    figures["f_min_ghz"] = f_low / 1e9
+    figures["f_max_ghz"] = f_high / 1e9
+    figures["tuning_pct"] = 200 * (f_high - f_low) / (f_high + f_low)
+    figures["swing_code0_v"] = swing_low
+    figures["swing_code255_v"] = swing_high
+    figures["mode_pull_mhz"] = (f_test - f_after) / 1e6
 
     # start-up
     t_start = waveform.first_reach(t_env, a_env, 0.6, T_RAMP)
-    waveform.figure("t_start_ns", (t_start - T_RAMP) * 1e9)
+    figures["t_start_ns"] = (t_start - T_RAMP) * 1e9
     # The pair carries the top source's full current once CT, its Vgs, has risen
     centre_tap = data["v(xdut.ct)"]
     full = waveform.mean(t, centre_tap, T_RAMP + 2e-9, T_RAMP + 4e-9)
     t_on = waveform.crossing(t, centre_tap, 0.9 * full, 0.0)
-    waveform.figure("t_on_ns", max(t_on - T_RAMP, 0.0) * 1e9)
-    supply = np.abs(data["i(vsup)"])
+    figures["t_on_ns"] = max(t_on - T_RAMP, 0.0) * 1e9
 
     # bias reference, from the voltage on its rppd
     bias = data["v(xdut.xgmb.rs)"]
     bias_final = waveform.mean(t, bias, T_STEP - 7e-9, T_STEP - 2e-9)
     t_bias = waveform.crossing(t, bias, 0.9 * bias_final, 0.0)
-    waveform.figure("t_bias_ns", max(t_bias - T_RAMP, 0.0) * 1e9)
+    figures["t_bias_ns"] = max(t_bias - T_RAMP, 0.0) * 1e9
 
     # amplitude loop
+    supply = np.abs(data["i(vsup)"])
     settle = waveform.settle_time(t_env, a_env, T_STEP, T_TEST)
-    waveform.figure("loop_settle_ns", settle * 1e9)
-    waveform.figure("i_code0_ma", 1e3 * waveform.mean(
-        t, supply, *(WINDOW_BEFORE if first_code < 128 else WINDOW_AFTER)))
-    waveform.figure("i_code255_ma", 1e3 * waveform.mean(
-        t, supply, *(WINDOW_AFTER if first_code < 128 else WINDOW_BEFORE)))
+    figures["loop_settle_ns"] = settle * 1e9
+    figures["i_code0_ma"] = 1e3 * waveform.mean(t, supply, *window_low)
+    figures["i_code255_ma"] = 1e3 * waveform.mean(t, supply, *window_high)
 
     # device stress over the whole run: pair, top source and varactors
     vdd, ct, vg = data["v(vdd)"], data["v(xdut.ct)"], data["v(xdut.vg)"]
     bp, bn = data["v(xdut.xcore.bp)"], data["v(xdut.xcore.bn)"]
-    stress = max(
+    figures["stress_v"] = max(
         np.max(np.abs(vp)), np.max(np.abs(vn)), np.max(np.abs(vdiff)),
         np.max(np.abs(vdd - ct)), np.max(np.abs(vdd - vg)), np.max(np.abs(vg - ct)),
         np.max(np.abs(bp)), np.max(np.abs(vdd - bp)),
         np.max(np.abs(bn)), np.max(np.abs(vdd - bn)))
-    waveform.figure("stress_v", stress)
 
     # start-up margin at code 0: pair replica at full current against the tank loss
-    if {"pair_ia", "pair_ib", "pair_ic"} <= logged.keys():
-        gm = (logged["pair_ib"] - logged["pair_ia"]) / 5e-3
-        gds = (logged["pair_ic"] - logged["pair_ia"]) / 5e-3
+    if {"pair_ia", "pair_ib", "pair_ic"} <= replica.keys():
+        gm = (replica["pair_ib"] - replica["pair_ia"]) / 5e-3
+        gds = (replica["pair_ic"] - replica["pair_ia"]) / 5e-3
         omega = 2 * math.pi * f_low
         loss = COIL_R / (omega * COIL_L) ** 2 + COUPLING ** 2 / (2 * FEED_R) + BANK_LOSS
-        waveform.figure("gm_ms", gm * 1e3)
-        waveform.figure("gds_ms", gds * 1e3)
-        waveform.figure("loss_ms", loss * 1e3)
-        waveform.figure("startup_margin_x", (gm / 2 - gds / 2) / loss)
+        figures["gm_ms"] = gm * 1e3
+        figures["gds_ms"] = gds * 1e3
+        figures["loss_ms"] = loss * 1e3
+        figures["startup_margin_x"] = (gm / 2 - gds / 2) / loss
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        raw = waveform.read_wrdata(os.path.join(folder, "core_wave.txt"))
+        data = {name.lower(): value for name, value in raw.items()}
+        missing = [name for name in WAVE_COLUMNS if name not in data]
+        if missing:
+            raise waveform.WaveformError(f"core_wave.txt lacks {', '.join(missing)}")
+        try:
+            with open(os.path.join(folder, "run.log")) as handle:
+                logged = run_figures(handle.read())
+        except OSError:
+            logged = {}
+        first_code = os.environ.get("SIGNOFF_FIRST_CODE")
+        first_code = float(first_code) if first_code is not None else logged.get("first_code")
+        if first_code is None:
+            raise waveform.WaveformError("first_code is neither in the environment nor in run.log")
+        for name, value in measure(data, first_code, logged).items():
+            waveform.figure(name, value)
+    except waveform.WaveformError as error:
+        sys.exit(f"core_post: {error}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waveform.WaveformError as error:
-        print(f"core_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    main()

@@ -77,9 +77,18 @@ ngspice runs.
 | fast | 255 | 32 | 6.264 | +0.68 | 10.77 | 3.0 | 12.3 min |
 
 With the top level as committed (`cells/anavarlc.spice`, configuration anavarlc, bench testmode,
-tt, code 128) the run gave count 26, f = 5.288 GHz, count_err = -0.44 and p_mw = 7.36, with
-DIVCLK steady from 4.3 ns, in 11.9 min.
+code 128) the runs gave:
+
+| Corner | count | f_ghz | count_err | p_mw | t_divclk_ns | Run time |
+|---|---|---|---|---|---|---|
+| tt | 26 | 5.288 | -0.44 | 7.36 | 4.3 | 11.9 min |
+| slow | 27 | 5.250 | +0.75 | 5.59 | 5.1 | 9.6 min |
+
+The fast corner at code 128 and codes 0 and 255 on this top level were not run here.
 
 Every run opened its window at 41.0 ns and raised DONE at 161.05 ns after the ramp. Both fast
 runs were slightly over the 12 minutes allowed (99 % of the steps at fast, code 0 sit at the
-5 ps cap), so the run time has no margin yet.
+5 ps cap), so the run time has no margin yet. One trial with a 6 ps cap at fast, code 0 took
+9.4 min and gave count_err -0.66, but p_mw read 12.78 against 11.46. The core's cell files
+changed between those two runs, so the cause of the power difference is not known, and the deck
+keeps the 5 ps cap.
