@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -30,19 +29,6 @@ def expected_lines(code):
     lines["dh"] = (code >> 1) & 1
     lines["dq"] = code & 1
     return lines
-
-
-def read_settings(path):
-    """name = number lines written by the deck."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise waveform.WaveformError(f"{path}: cannot read ({error.strerror})") from None
-    settings = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-    for name in ("tfirst", "tcode", "vdd"):
-        if name not in settings:
-            raise waveform.WaveformError(f"{path}: no '{name} = ...' line")
-    return settings
 
 
 def check(data, codes, tfirst, tcode, vdd):
@@ -85,7 +71,7 @@ def check(data, codes, tfirst, tcode, vdd):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        settings = read_settings(folder / "encoder_timing.txt")
+        settings = waveform.read_settings(folder / "encoder_timing.txt", ("tfirst", "tcode", "vdd"))
         data = waveform.read_wrdata(folder / "encoder.dat")
         missing = [name for name in [*OUTPUTS, *(f"d{bit}s" for bit in range(8))] if f"v({name})" not in data]
         if missing:

@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -13,26 +12,6 @@ BITS = 14
 DIVIDE = 16
 DIVCLK_LEAD_CYCLES = 3
 STEADY = 0.05
-
-
-def read_settings(path):
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise waveform.WaveformError(f"{path}: cannot read ({error.strerror})") from None
-    settings = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-    for name in ("vdd", "tramp", "tstart", "tref", "window_cycles"):
-        if name not in settings:
-            raise waveform.WaveformError(f"{path}: no '{name} = ...' line")
-    return settings
-
-
-def _edges(t, v, level, t_from=0.0):
-    """Every rising crossing of level after t_from."""
-    keep = t >= t_from
-    t, v = t[keep], v[keep]
-    index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
 
 
 def latched_count(data, t_read, vdd):
@@ -54,7 +33,7 @@ def measure(data, settings):
 
     t_done = waveform.crossing(t, data["v(done)"], vdd / 2, 0.0)
     t_start = waveform.crossing(t, data["v(start)"], vdd / 2, 0.0)
-    ref_edges = _edges(t, data["v(refclk)"], vdd / 2)
+    ref_edges = waveform.rising_edges(t, data["v(refclk)"], vdd / 2)
 
     # DONE follows its REFCLK edge by the bridge and co-simulation delays only
     done_edge = np.nonzero((ref_edges <= t_done) & (ref_edges > t_done - 0.25 * tref))[0]
@@ -74,7 +53,7 @@ def measure(data, settings):
     f = waveform.frequency(t, data["v(outp)"] - data["v(outn)"], t_open, t_close)
 
     # DIVCLK must run steadily at f / 16 for a few cycles before the window opens
-    div_edges = _edges(t, data["v(divclk)"], vdd / 2)
+    div_edges = waveform.rising_edges(t, data["v(divclk)"], vdd / 2)
     periods = np.diff(div_edges[div_edges <= t_open])
     wrong = np.nonzero(np.abs(periods * f / DIVIDE - 1) > STEADY)[0]
     steady_from = wrong[-1] + 1 if len(wrong) else 0
@@ -103,7 +82,8 @@ def measure(data, settings):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        settings = read_settings(folder / "testmode_settings.txt")
+        settings = waveform.read_settings(
+            folder / "testmode_settings.txt", ("vdd", "tramp", "tstart", "tref", "window_cycles"))
         data = {name.lower(): values for name, values in waveform.read_wrdata(folder / "testmode.dat").items()}
         needed = ["v(outp)", "v(outn)", "v(divclk)", "v(refclk)", "v(start)", "v(done)", "v(vdd)", "v(ibias)",
                   "i(vmeter)", "i(vmeter_ibias)", *(f"v(c{bit})" for bit in range(BITS))]

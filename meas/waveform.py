@@ -57,6 +57,20 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def read_settings(path, required):
+    """name = number lines that a deck writes beside its waveforms."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    settings = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
+    for name in required:
+        if name not in settings:
+            raise WaveformError(f"{path}: no '{name} = ...' line")
+    return settings
+
+
 def _window(t, v, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -78,6 +92,13 @@ def _rising(t, v, level):
     index = np.nonzero(below & above)[0]
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def rising_edges(t, v, level, t_from=0.0):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    keep = t >= t_from
+    return _rising(t[keep], v[keep], level)
 
 
 def frequency(t, v, t_start, t_stop, min_cycles=20):
