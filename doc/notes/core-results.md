@@ -5,8 +5,9 @@ development configuration, one first_code per run. That configuration includes a
 level with the same subcircuit name and ports as the macro. It holds coil, core, amp_loop, gm_bias
 and vb_buf, a behavioural stand-in for the encoder (bench-side sources that decode D[7:0] through
 2 kohm and 5 fF) and kit MIMs of 15 fF a side for the divider input. One run (marked int) used the
-integrated top level instead, with the real encoder and test path. No crossing corner, no
-mismatch sample and no extracted netlist was run.
+integrated top level instead, with the real encoder and test path, and so did every run in the
+section on the amplitude loop's OTA below. No crossing corner, no mismatch sample and no
+extracted netlist was run.
 
 ## Blocks
 
@@ -24,11 +25,11 @@ The half and quarter cells use the unit's decoder with RF = DH (or DQ) and RP = 
 
 ## Runs
 
-The design changed twice during the corner runs. Revision A had 1 kohm bank feeds and a 500 ohm
-VB sink. Revision B, the one in the cells now, has 500 ohm feeds and a 300 ohm sink. Revision C
-added twice the OTA tail current to B. It shortened the slow settling by only 0.7 ns and pushed
-gm_bias to 11.1 ns at slow, so it was taken back out. Slow with first_code = 0 has not been run
-on revision B.
+Revision A had 1 kohm bank feeds and a 500 ohm VB sink. Revision B has 500 ohm feeds and a
+300 ohm sink. Revision C added twice the OTA tail current to B. It shortened the slow settling by
+only 0.7 ns and pushed gm_bias to 11.1 ns at slow, so it was taken back out. Slow with
+first_code = 0 has not been run on revision B in this configuration. Revisions D and E changed
+the OTA and are in the next section. E is the one in the cells now.
 
 | Run | Rev | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_on (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -51,6 +52,48 @@ Settle is `loop_settle_ns` after the step away from first_code, and Margin is
 The supply current is that of the whole development top level (core, amp_loop, gm_bias and
 vb_buf). Each run took about 6 to 8 minutes of one CPU, and 11 minutes for the integrated top.
 
+## Amplitude loop OTA
+
+On the integrated top level, revision B settled in 32.5 ns at slow after the step from 255 to 0,
+over the 30 ns limit. The swing fell to 0.35 V within 6 ns, mostly because the tank's parallel
+resistance drops with f^2 while the top source's current is unchanged, and it then crept back to 0.65 V
+over 30 ns as VG moved from 0.24 to 0.17 V. The OTA's NMOS inputs were the cause. PR sits near
+0.35 V at slow, so the tail node was at 2 mV and the OTA sank only 2.8 uA into VG with its
+inputs fully unbalanced. A short testbench of gm_bias and amp_loop with sine drive on P and N
+and VG held at 0.2 V gives that figure.
+
+Revision E turns the OTA over: PMOS inputs (16 um by 0.5 um) with an NMOS mirror load, and a
+PMOS tail at six times the NB current, mirrored through its own PMOS diode from an NMOS on NB.
+The same testbench gives 37 uA into VG at slow, and 56 and 41 uA at typical and fast (34 and
+25 uA before). A tail mirrored straight from PB put 3.7 ns on gm_bias's start-up at slow, and
+the diode keeps the load on NB as it was, so t_bias did not move. Revision D is E with a raised
+VB as well (see the stress note), which was taken back.
+
+The runs below used the sign-off configuration's `core` bench with a copy of the sign-off
+configuration, one corner and first_code per run, on the schematic. Revision B is the committed
+design of the last full sign-off run. The supply current is that of the whole macro.
+
+| Run | Rev | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_on (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | B | 4.695 | 6.383 | 30.5 | 0.80 / 0.87 | 4.16 | 0.16 | 4.75 | 11.7 | 1.64 | 2.23 | 6.12 / 4.44 |
+| slow, 255 | B | 4.638 | 6.370 | 31.5 | 0.65 / 0.84 | 5.58 | 0.57 | 9.10 | 32.5 | 1.44 | 1.76 | 4.51 / 3.47 |
+| fast, 0 | B | 4.748 | 6.283 | 27.8 | 0.89 / 0.94 | 3.34 | 0.00 | 2.36 | 8.8 | 1.62 | 2.54 | 7.92 / 6.37 |
+| fast, 255 | B | 4.748 | 6.283 | 27.8 | 0.89 / 0.94 | 2.30 | 0.00 | 2.23 | 9.0 | 1.48 | 2.54 | 7.92 / 6.37 |
+| slow, 255 | D | 4.653 | 6.310 | 30.2 | 0.62 / 0.72 | 5.51 | 0.56 | 9.15 | 16.3 | 1.28 | 1.77 | 5.02 / 3.74 |
+| fast, 0 | D | 4.771 | 5.996 | 22.8 | 0.92 / 0.98 | 3.22 | 0.00 | 2.42 | 6.8 | 1.61 | 2.56 | 8.98 / 8.19 |
+| tt, 0 | E | 4.695 | 6.383 | 30.5 | 0.82 / 0.87 | 4.16 | 0.15 | 5.07 | 9.3 | 1.64 | 2.23 | 6.40 / 4.68 |
+| slow, 255 | E | 4.637 | 6.372 | 31.5 | 0.62 / 0.72 | 5.58 | 0.55 | 9.12 | 12.1 | 1.40 | 1.76 | 4.51 / 3.14 |
+| fast, 0 | E | 4.748 | 6.275 | 27.7 | 0.92 / 0.97 | 3.24 | 0.00 | 2.42 | 7.9 | 1.63 | 2.54 | 8.39 / 6.87 |
+| fast, 255 | E | 4.748 | 6.275 | 27.7 | 0.92 / 0.97 | 2.29 | 0.00 | 2.36 | 8.2 | 1.48 | 2.54 | 8.39 / 6.87 |
+
+The slow settling is now 12.1 ns. The loop rings once on the way (the swing overshoots to 0.70 V
+about 10 ns after the step, against 0.62 V final) and is inside the 5 % band after that. The OTA now holds the set
+point at slow, where the old one stalled above it at code 255, so the swing at slow reads 0.62
+and 0.72 V against 0.65 and 0.84 V before. At fast it reads 0.92 and 0.97 V, 0.03 V higher,
+and this lifts the fast stress terms by about 0.01 to 0.03 V (pair drain at power-up 1.55 V,
+VDD - BP after the step 1.63 V, both at fast, first_code 0). The swing's spread over the
+corners is the set point's temperature coefficient, which the set point note covers.
+
 ## Against the targets
 
 - Coverage: met with margin at the three corners (code 0 at most 4.75 GHz, code 255 at least
@@ -60,16 +103,17 @@ vb_buf). Each run took about 6 to 8 minutes of one CPU, and 11 minutes for the i
 - Start-up: 2.2 to 5.6 ns to 600 mV, t_on under 0.6 ns, margin 1.76 or more at slow.
 - gm_bias: 9.1 to 9.4 ns at slow in the core bench, which meets the 10 ns limit with little to
   spare. The gm_bias bench gives 9.41, 5.51 and 2.91 ns at slow, tt and fast.
-- Loop settling: met at typical and fast. At slow the step from 255 to 0 takes 32 to 36 ns,
-  over the 30 ns limit, because the swing at code 0 sags while the bank bias recovers and the
-  loop has little gain there.
-- Swing: 0.65 to 0.68 V at slow, code 0 (under 0.7 V) and 0.94 to 0.95 V at fast, code 255 (over
-  0.9 V).
-  See the set point note.
-- Stress: over 1.5 V at power-up at code 0 (tt and fast) and on the varactors after the step to
-  255 at every corner. See the stress note.
-- Current: 5.6 to 6.1 mA at typical, code 0, over the 4.5 mA budget for the core. The power row
-  (15 mW in test mode) still has room.
+- Loop settling: met in every run of revision E, 12.1 ns at slow after the step from 255 to 0,
+  where revision B took 32.5 ns because its OTA had no headroom at slow. Slow with
+  first_code = 0 has not been run on E.
+- Swing: 0.62 V at slow, code 0 (under 0.7 V) and 0.92 and 0.97 V at fast (over 0.9 V) with
+  revision E. See the set point note.
+- Stress: over 1.5 V on the varactors just after the step to 255 at every corner (1.62 to
+  1.64 V), and at the pair's drain at power-up at fast, code 0 (1.55 V with revision E). See the
+  stress note.
+- Current: 5.6 to 6.1 mA at typical, code 0, in the development runs, over the 4.5 mA budget for
+  the core. The whole macro draws 6.40 mA there with revision E, whose OTA takes 0.28 mA more
+  than B's. The power row (15 mW in test mode) still has room.
 - mode_pull_mhz: the stand-in divider input does not change with TEST_EN, so the figure of the
   development runs is the drift of the frequency between the two windows (up to 1.4 MHz in
   revision A, under 0.05 MHz in revision B). The integrated run with the real divider gave

@@ -35,3 +35,42 @@ step, because the follower only sources current and the sink is a 300 ohm rppd.
 
 This is open. A stiffer VB buffer would hold VB through the step, and moving VB up by another
 0.1 V costs a little of the low state's ratio at 1.32 V and 85 C (see the varactor note).
+
+## Where the figure comes from
+
+With the integrated top level (the sign-off configuration's core bench, revision B, schematic)
+the terms that set `stress_v` are these:
+
+| Run | Pair drain at power-up | VDD - BP after the 0 to 255 step | stress_v |
+|---|---|---|---|
+| tt, first_code 0 | 1.45 V | 1.64 V | 1.64 V |
+| slow, first_code 0 | 1.25 V | 1.64 V | 1.64 V |
+| fast, first_code 0 | 1.52 V | 1.62 V | 1.62 V |
+| fast, first_code 255 | 1.44 V | 1.48 V (at power-up) | 1.48 V |
+
+After the step the bank's mean level drops by about 0.16 V, because the control nodes of the
+switched cells fall by VDD through the varactors and the 500 ohm feeds take about 5 ns to refill
+the bank. The envelope jumps at the same moment, so the bank swings about 0.45 V around that
+lowered level. Both parts are fixed by the step itself, which leaves VDD - VB as the only
+term the buffer can move.
+
+## Raised VB, taken back
+
+We tapped the follower's gate at 0.45 of the replica's Vsg below VDD, with two rhigh resistors
+(0.5 um wide, 10.5 um and 12.8 um long) across the replica diode. The short testbench of gm_bias
+and vb_buf with 500 ohm and 9 pF on each feed gave VB = 0.21, 0.37 and 0.52 V at slow, typical
+and fast, about 0.18 V above the committed buffer. It was run together with the PMOS-input OTA
+(revision D in the core results note), in the sign-off configuration's core bench on the
+schematic.
+
+| Run | stress_v | Set by | f code 255 |
+|---|---|---|---|
+| slow, first_code 255 | 1.28 V | VDD - BP, 17 ns after the ramp | 6.310 GHz |
+| fast, first_code 0 | 1.61 V | pair drain at power-up | 5.996 GHz |
+
+After the step the varactors at fast saw 1.44 V instead of 1.62 V, as intended. At fast the
+pair's drain at power-up rose from 1.52 to 1.61 V, with the bank sitting higher during the
+first few nanoseconds. Code 255 at fast fell by 0.29 GHz to 5.996 GHz, because the low state moves
+toward accumulation at VB = 0.52 V, which leaves 2.5 % of margin to 5.85 GHz. The figure still
+missed, so the tap was taken back out. It would need a power-up limiter that holds the fast
+corner's drain under about 1.45 V, and a smaller lift at fast.
