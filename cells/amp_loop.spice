@@ -20,17 +20,11 @@ XcRef PR VSS cap_cmim w=15u l=15u
 XmRefSink PR NB VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * OTA, VG rises with the swing
-* The inputs are PMOS because PR sits near 0.35 V at slow, where an NMOS pair left its tail
-* no headroom and sank only about 3 uA into VG. The tail current comes through its own diode,
-* since a tail mirrored from PB slowed the bias start-up by 3.7 ns.
-* tail at six times the NB current, inputs 16 um to stay near weak inversion
-XmTailRef TB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
-XmTailD TB TB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
-XmTail TAIL TB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
-XmInP D1 PK TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=8
-XmInN VG PR TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=8
-XmLoadD D1 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XmLoad VG D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XmTail TAIL NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XmInP D1 PK TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XmInN VG PR TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XmLoadD D1 D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XmLoad VG D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 
 * dominant pole
 XcComp VG VSS cap_cmim w=22u l=22u

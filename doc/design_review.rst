@@ -151,5 +151,8 @@ S2. Where the covering test is not built yet, the row says so and the item stand
      - At every power-up the pair has its full current within 2 ns while the amplitude loop
        waits for gm_bias, so at fast and code 255 the swing is unregulated for several ns.
      - Reliability
-     - SEE_S2
+     - A limiter that needs no bias (two NMOS from the tank to the top source's gate) turns the
+       source down once a drain rises well above the set point. The case as found (fast, code
+       255) now peaks at 1.48 V. Power-up at code 0 (1.52 V at fast) and the varactors just after
+       a step to code 255 (1.64 V) still exceed the rating, so the row is open.
      - Core bench ``stress_v`` from t = 0, held to 1.5 V by the project's row ``stress``.

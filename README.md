@@ -23,7 +23,45 @@ production tester reads the frequency as a number.
                                           -> SDO, DONE, COUNT[13:0]
 ```
 
-RESULTS_HERE
+## Results
+
+Every figure below comes from the schematic, with every block on transistors and estimated wire
+loads, in one `signoff run signoff/anavarlc.toml` over the typical, slow and fast corners. None
+comes from an extracted layout or a model yet. Worst is the worst value over the corners and the
+row's `at` values, and Where names the run that gave it.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| coverage_low, frequency at code 0 | at most 5.15 GHz | 4.748 GHz | fast, first_code 0 | met on the schematic; open until the core is extracted |
+| coverage_high, frequency at code 255 | at least 5.85 GHz | 6.283 GHz | fast, first_code 0 | met on the schematic; open until the core is extracted |
+| startup, to 600 mV differential | at most 30 ns | 8.50 ns | slow, first_code 0 | met on the schematic; open until the core is extracted |
+| bias_startup, gm_bias at 90 % | at most 10 ns | 9.10 ns | slow, first_code 255 | met |
+| amp_loop_stability, settling after a step | at most 30 ns | 32.5 ns | slow, first_code 255 | missed, open |
+| test_count, count error at codes 0 and 255 | within 1 count | 0.68 | fast, code 255 | met |
+| main_tt, count error at code 128 | within 1 count | -0.46 | tt, code 128 | met |
+| main, count error at code 128 | within 1 count | 0.75 | slow, code 128 | met |
+| power, test mode at typical | at most 15 mW | 8.89 mW | tt, code 0 | met |
+| counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
+| tuning_range (stretch) | at least 30 % | 30.5 % | tt | met on the schematic |
+| step_min, step_max | 2 to 15 MHz | | | not measured, the sweep bench is not built yet |
+| phase_noise, model_agreement | -110 dBc/Hz, 1.5 % | | | not measured, the model is not built yet |
+| flow_* (counter timing and routing) | slack >= 0, no violations | | | not measured, the flow is not built yet |
+
+The project adds rows of its own for what the design review asks the benches to show.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| stress, peak device voltage from power-up | at most 1.5 V | 1.641 V | slow, first_code 0 | missed, open |
+| bias_alone, gm_bias alone from zero current | at most 10 ns | 9.41 ns | slow | met |
+| encoder_logic, wrong encoder outputs | 0 | 0 | every corner | met |
+| divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16 | every corner | met |
+| testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.19 uA | fast | met |
+| mode_input, divider input capacitance change | within 1 fF | -0.23 fF | fast | met |
+
+`signoff/pending` lists every open item with its reason and best figure, and CI prints it.
+The datasheet is `doc/datasheet.md`, and the design review and its coverage are in
+`doc/design_review.rst`.
+
 
 ## Using it
 

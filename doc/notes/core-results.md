@@ -94,6 +94,19 @@ and this lifts the fast stress terms by about 0.01 to 0.03 V (pair drain at powe
 VDD - BP after the step 1.63 V, both at fast, first_code 0). The swing's spread over the
 corners is the set point's temperature coefficient, which the set point note covers.
 
+## Revision E taken back
+
+Revision E failed the whole-circuit run. In the sign-off run of `signoff/anavarlc.toml` with E,
+the testmode bench at slow, code 255 gave no count: the tank ran at 6.37 GHz with 0.715 V
+differential peak (0.36 V a side), and DIVCLK came out with a period of 5.03 ns instead of
+2.51 ns, so the divider chain divided by 32. With revision B the same run swings 0.84 V and
+divides by 16 (count 32, count error +0.23). The row test_count had been met with B, so E was
+taken back and the cells are at revision B again. The loop settling at slow (32.5 ns with B)
+stays open. A fix must keep the slow swing at code 255 near 0.84 V, for example a set point
+that rises at the cold corner, or must give the test path more input sensitivity at slow near
+6.4 GHz. The other figures of that run (schematic, revision E): settling 7.9 to 18.1 ns at every
+corner, coverage 4.64 to 4.75 and 6.27 to 6.38 GHz, stress 1.40 to 1.64 V.
+
 ## Against the targets
 
 - Coverage: met with margin at the three corners (code 0 at most 4.75 GHz, code 255 at least
@@ -103,17 +116,16 @@ corners is the set point's temperature coefficient, which the set point note cov
 - Start-up: 2.2 to 5.6 ns to 600 mV, t_on under 0.6 ns, margin 1.76 or more at slow.
 - gm_bias: 9.1 to 9.4 ns at slow in the core bench, which meets the 10 ns limit with little to
   spare. The gm_bias bench gives 9.41, 5.51 and 2.91 ns at slow, tt and fast.
-- Loop settling: met in every run of revision E, 12.1 ns at slow after the step from 255 to 0,
-  where revision B took 32.5 ns because its OTA had no headroom at slow. Slow with
-  first_code = 0 has not been run on E.
-- Swing: 0.62 V at slow, code 0 (under 0.7 V) and 0.92 and 0.97 V at fast (over 0.9 V) with
-  revision E. See the set point note.
+- Loop settling: 32.5 ns at slow after the step from 255 to 0 with revision B, the version in
+  the cells, because its OTA has no headroom at slow. Revision E met it at every corner but
+  broke the divider at slow (see above).
+- Swing: 0.65 V at slow, code 0 (under 0.7 V) and 0.94 V at fast, code 255 (over 0.9 V) with
+  revision B. See the set point note.
 - Stress: over 1.5 V on the varactors just after the step to 255 at every corner (1.62 to
-  1.64 V), and at the pair's drain at power-up at fast, code 0 (1.55 V with revision E). See the
+  1.64 V), and at the pair's drain at power-up at fast, code 0 (1.52 V with revision B). See the
   stress note.
 - Current: 5.6 to 6.1 mA at typical, code 0, in the development runs, over the 4.5 mA budget for
-  the core. The whole macro draws 6.40 mA there with revision E, whose OTA takes 0.28 mA more
-  than B's. The power row (15 mW in test mode) still has room.
+  the core. The power row (15 mW in test mode) still has room.
 - mode_pull_mhz: the stand-in divider input does not change with TEST_EN, so the figure of the
   development runs is the drift of the frequency between the two windows (up to 1.4 MHz in
   revision A, under 0.05 MHz in revision B). The integrated run with the real divider gave

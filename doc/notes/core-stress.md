@@ -74,3 +74,7 @@ first few nanoseconds. Code 255 at fast fell by 0.29 GHz to 5.996 GHz, because t
 toward accumulation at VB = 0.52 V, which leaves 2.5 % of margin to 5.85 GHz. The figure still
 missed, so the tap was taken back out. It would need a power-up limiter that holds the fast
 corner's drain under about 1.45 V, and a smaller lift at fast.
+
+Revision E was later taken back because it broke the divider at slow, code 255 (see the core
+results note), so the cells carry revision B and the stress figures of revision B: 1.64 V at tt
+and slow and 1.62 V at fast, all in first_code 0 runs.
