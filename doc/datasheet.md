@@ -72,7 +72,7 @@ measured yet, because the sweep bench and the Verilog-A model are not built yet.
 ![Envelope of the core bench](img/core_envelope.png)
 
 The plot shows the differential peak of the tank in the core bench at the three corners: power-up
-at code 0, a step to code 255 at 51 ns and TEST_EN raised at 112 ns. The swing settles near
+at code 0, a step to code 255 50 ns after the ramp and TEST_EN raised 61 ns later. The swing settles near
 0.65 V at slow, 0.8 V at typical and 0.9 V at fast. It is drawn by `doc/plots.py` from the same
 run as the table.
 
