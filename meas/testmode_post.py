@@ -68,7 +68,6 @@ def measure(data, settings):
     power = data["v(vdd)"] * data["i(vmeter)"] + data["v(ibias)"] * data["i(vmeter_ibias)"]
     return {
         "count": count,
-        "f_ghz": f * 1e-9,
         "window_ns": window * 1e9,
         "count_err": count - f * window / DIVIDE,
         "p_mw": waveform.mean(t, power, t_open, t_close) * 1e3,

@@ -39,7 +39,7 @@ SETTINGS = {"vdd": VDD, "tramp": 1e-9, "tstart": 1e-9, "tref": TREF, "window_cyc
 def test_known_count():
     figures = testmode_post.measure(synthetic(count=28), SETTINGS)
     assert figures["count"] == 28
-    assert figures["f_ghz"] == pytest.approx(5.5, rel=1e-4)
+    assert "f_ghz" not in figures
     assert figures["window_ns"] == pytest.approx(80.0, abs=0.01)
     # 5.5 GHz x 80 ns / 16 = 27.5
     assert figures["count_err"] == pytest.approx(0.5, abs=0.01)

@@ -32,12 +32,16 @@ OUTP - OUTN inside the window, in the same run. COUNT is read 0.5 ns after DONE.
 | Figure | Meaning |
 |---|---|
 | count | latched COUNT |
-| f_ghz | tank frequency over the window |
 | window_ns | window length from the REFCLK edges |
 | count_err | count - f x window / 16 (rows test_count, main_tt, main: within 1) |
 | p_mw | mean of v(VDD) i(VDD) + v(IBIAS) i(IBIAS) over the window (row power: at most 15 mW) |
 | t_start_ns, t_open_ns, t_done_ns | START, window opening and DONE, from the ramp's end |
 | t_divclk_ns | first DIVCLK edge from which DIVCLK runs steadily |
+
+The bench no longer prints f itself. It runs at reltol 3e-4 and a 5 ps step for time, which reads
+the tank about 2 % below its converged frequency, and every frequency figure of the project must
+be within 0.2 % of converged. The count error stays sound because the count and f come from the
+same waveform. The f_ghz columns below are from the runs before that change.
 
 ## Run time
 
