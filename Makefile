@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim main test pytest signoff cv clean
+.PHONY: all setup cosim main test pytest signoff cv converge crossings clean
 
 all: cosim
 
@@ -38,6 +38,22 @@ signoff: setup cosim
 # Unit-cell C-V figures (not part of CI)
 cv: setup
 	signoff sim signoff/anavarlc.toml cv_unit --corner tt
+
+# Frequency against the time step at typical, codes 0 and 255 (not part of CI)
+converge: setup
+	signoff sim signoff/dev/converge.toml converge --corner tt --at code=0,255 -j 2 \
+	  --out build/signoff/converge
+
+# Each block's shortest bench at the crossings of process, passives, supply and temperature
+# (not part of CI; the figures are recorded in doc/notes/crossings.md)
+CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+crossings: setup
+	signoff sim signoff/dev/crossings.toml gm_bias encoder amp_setpoint cv_unit \
+	  --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+	signoff sim signoff/dev/crossings.toml core --corner ss_bcs --at first_code=0 \
+	  --out build/signoff/crossings-core-low
+	signoff sim signoff/dev/crossings.toml core --corner ff_wcs --at first_code=255 \
+	  --out build/signoff/crossings-core-high
 
 clean:
 	rm -rf build spec

@@ -57,6 +57,17 @@ Xc dc c0 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
 .meas tran pair_ib find i(Vzb) at=5n
 .meas tran pair_ic find i(Vzc) at=5n
 
+* fine time points in the two frequency windows
+* The tank reads about 1 % low at the 5 ps maximum step. A PWL corner every 4 ps in each 3 ns
+* window cuts the step after every corner, about 1 ps on average, and the rest of the run keeps
+* its 5 ps. Corners every 1 ps cost four time points each and doubled the run.
+.param tfine1={tstep-5n}
+.param tfine2={ttest-4n}
+Vfine1 fine1 0 pwl(0 0 1n 0)
+Vfine2 fine2 0 pwl(0 0 1n 0)
+Rfine1 fine1 0 1k
+Rfine2 fine2 0 1k
+
 .ic v(outp)=1m v(outn)=0
 .options reltol=1e-4 method=gear
 
@@ -65,12 +76,22 @@ Xc dc c0 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
 .csparam ttest = {ttest}
 .csparam tstop = {tstop}
 .csparam first = {first_code}
+.csparam tfine1 = {tfine1}
+.csparam tfine2 = {tfine2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+let index = vector(1502)
+let pair = floor(index / 2)
+let odd = index - 2 * pair
+let corner = (1 - odd) * pair * 4p + odd * 1m * (pair - 2 * floor(pair / 2))
+let fine = (1 - odd) * $&tfine1 + corner
+alter @Vfine1[pwl] = fine
+let fine = (1 - odd) * $&tfine2 + corner
+alter @Vfine2[pwl] = fine
 tran 2p $&tstop 0 5p uic
 wrdata core_wave.txt v(outp) v(outn) v(vdd) i(Vsup) v(xdut.ct) v(xdut.vg) v(xdut.vb) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xgmb.rs)
 echo "tramp_ns = $&tramp"

@@ -1,30 +1,40 @@
 * Amplitude loop: peak detector and OTA on the top source's gate
 .subckt amp_loop P N CT VG PB NB VDD VSS
 
-* set point, CT plus I x R
-XmSet RG PB VDD VDD sg13_lv_pmos w=2u l=0.5u
-* rhigh, not rppd: its negative temperature coefficient cancels most of the rise of the
-* constant-gm current, so the swing moves less over the corners.
-XrSet RG CT VSS rhigh w=0.5u l=4.2u
-
 * peak detector on P and N
 XmDetP VDD P PK VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XmDetN VDD N PK VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XcDet PK VSS cap_cmim w=15u l=15u
 XmDetSink PK NB VSS VSS sg13_lv_nmos w=2u l=0.5u
 
-* matched reference follower at the set point
-XmRefP VDD RG PR VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XmRefN VDD RG PR VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* matched reference follower at the tank's common mode
+XmRefP VDD CT PS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XmRefN VDD CT PS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XmRefSink PS NB VSS VSS sg13_lv_nmos w=2u l=0.5u
+* sinks the set-point current too, so the follower runs at the detector's current
+XmRefSinkSet PS NB VSS VSS sg13_lv_nmos w=1u l=0.5u
+
+* set point, PS plus I x R
+* Vset sits above the follower's source, not above CT: at slow CT is near 0.86 V and a mirror
+* feeding CT + Vset had no headroom left at 1.08 V, so the swing fell with the supply.
+* rhigh, not rppd: its negative temperature coefficient cancels most of the rise of the
+* constant-gm current, so the swing moves less over the corners.
+XmSet PR PB VDD VDD sg13_lv_pmos w=2u l=0.5u
+XrSet PR PS VSS rhigh w=0.5u l=3u
 XcRef PR VSS cap_cmim w=15u l=15u
-XmRefSink PR NB VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * OTA, VG rises with the swing
-XmTail TAIL NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
-XmInP D1 PK TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XmInN VG PR TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XmLoadD D1 D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XmLoad VG D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+* The inputs are PMOS because PR sits near 0.35 V at slow, where an NMOS pair left its tail
+* no headroom and sank only about 3 uA into VG. The tail current comes through its own diode,
+* since a tail mirrored from PB slowed the bias start-up by 3.7 ns.
+* tail at six times the NB current, inputs 16 um to stay near weak inversion
+XmTailRef TB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XmTailD TB TB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
+XmTail TAIL TB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
+XmInP D1 PK TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=8
+XmInN VG PR TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=8
+XmLoadD D1 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XmLoad VG D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * dominant pole
 XcComp VG VSS cap_cmim w=22u l=22u

@@ -17,6 +17,14 @@ T_STOP = T_TEST + 13e-9
 WINDOW_BEFORE = (T_RAMP + 40e-9, T_STEP - 2e-9)
 WINDOW_AFTER = (T_STEP + 40e-9, T_TEST - 1e-9)
 WINDOW_TEST = (T_TEST + 4e-9, T_STOP)
+# 3 ns at about a 1 ps step at the end of the first two windows (benches/core.sp), for the
+# frequencies. The mode pull is a difference at one frequency, where the 5 ps step's error
+# cancels, so it takes two plain windows.
+FINE_BEFORE = (T_STEP - 5e-9, T_STEP - 2e-9)
+FINE_AFTER = (T_TEST - 4e-9, T_TEST - 1e-9)
+FINE_CYCLES = 10
+PULL_BEFORE = (T_STEP + 40e-9, T_TEST - 5e-9)
+PULL_AFTER = WINDOW_TEST
 
 # Tank loss terms for the start-up margin
 COIL_L = 1.0e-9
@@ -50,9 +58,8 @@ def measure(data, first_code, replica):
     t_env, a_env = waveform.envelope(t, vdiff)
 
     # frequency windows
-    f_before = waveform.frequency(t, vdiff, *WINDOW_BEFORE)
-    f_after = waveform.frequency(t, vdiff, *WINDOW_AFTER)
-    f_test = waveform.frequency(t, vdiff, *WINDOW_TEST)
+    f_before = waveform.frequency(t, vdiff, *FINE_BEFORE, FINE_CYCLES)
+    f_after = waveform.frequency(t, vdiff, *FINE_AFTER, FINE_CYCLES)
     swing_before = waveform.mean(t_env, a_env, *WINDOW_BEFORE)
     swing_after = waveform.mean(t_env, a_env, *WINDOW_AFTER)
     if first_code < 128:
@@ -66,7 +73,8 @@ def measure(data, first_code, replica):
     figures["tuning_pct"] = 200 * (f_high - f_low) / (f_high + f_low)
     figures["swing_code0_v"] = swing_low
     figures["swing_code255_v"] = swing_high
-    figures["mode_pull_mhz"] = (f_test - f_after) / 1e6
+    pull = waveform.frequency(t, vdiff, *PULL_AFTER) - waveform.frequency(t, vdiff, *PULL_BEFORE)
+    figures["mode_pull_mhz"] = pull / 1e6
 
     # start-up
     t_start = waveform.first_reach(t_env, a_env, 0.6, T_RAMP)

@@ -112,7 +112,7 @@ def test_known_run(first_code, final):
     # 125 uA more for 5 mV on the gate and 10 uA more for 5 mV on the drain
     assert figures["gm_ms"] == pytest.approx(25.0, rel=1e-6)
     assert figures["gds_ms"] == pytest.approx(2.0, rel=1e-6)
-    # loss at 4.7 GHz
+    # loss at 4.7 GHz: coil 3.963 mS, two 500 ohm feeds through 0.78 0.608 mS, bank 0.1 mS
     assert figures["loss_ms"] == pytest.approx(4.6713, rel=1e-4)
     assert figures["startup_margin_x"] == pytest.approx(2.4618, rel=1e-4)
 

@@ -34,3 +34,25 @@ note.
 The swing at slow, code 0, is still under 0.7 V. A set point that is flat over temperature needs
 a reference with a smaller temperature coefficient than any single kit resistor gives with the
 constant-gm current, for example a sum of a PTAT and a Vgs-based current, and that is open.
+
+## Set point mirror out of headroom
+
+At the crossings the driven set-point bench (`benches/amp_setpoint.sp`, amp_loop and gm_bias with
+the tank nodes driven at 5.5 GHz and an amplitude that falls as VG rises) gave 0.68 V at ss,
+-40 C and 1.08 V but 0.87 V at ss, -40 C and 1.32 V. The set point followed the supply because
+its mirror `XmSet` fed RG = CT + Vset, about 1.1 V at slow where CT is the pair's Vgs, so at
+1.08 V the mirror had almost no drain voltage left and its current collapsed. The same cause held
+the swing at slow, code 0, down at 0.62 V.
+
+The reference followers now take their gate from CT itself, and Vset is added on their source
+side: `XmSet` feeds PR through `XrSet` into the followers' source PS, which sits a Vgs below CT,
+so the mirror keeps about 0.5 V. `XmRefSinkSet` sinks the set current as well, so the reference
+followers run at the detector's current. With `XrSet` at 3.0 um the driven bench gives 0.82, 0.75
+and 0.83 V at tt, slow and fast, and 0.72 to 0.84 V at the five crossings (schematic, CT held at
+0.7 V, near the 0.61 to 0.73 V that the core bench shows in oscillation). Under mismatch
+(row `setpoint`, 5 samples a corner) it reads 0.722 to 0.843 V.
+
+What is left is the supply dependence of gm_bias itself: its current on the rppd rises 15 % from
+1.08 to 1.32 V at tt. Wider or longer PMOS mirror devices (4, 8 um; 1 and 2 um long) left 12 to
+14 %, so the cause is on the NMOS side of the beta multiplier, whose drain voltage on `XmN2`
+still moves with the supply. It is listed, not mended.

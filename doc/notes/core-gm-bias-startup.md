@@ -26,3 +26,21 @@ corner tt).
 The bench must fail when the start-up device is missing. It prints `t_bias_ns` from the first
 time the mirrored current reaches 90 % of its final value, with a floor of 5 uA on that final
 value, so a reference stuck at zero never crosses and reads 1e9 ns.
+
+## Second fix: the start-up device lost its drive at slow
+
+After the first fix the reference still needed 9.1 to 9.4 ns at slow (-40 C, 1.08 V) against the
+10 ns limit, which mismatch and extraction would use up. The gm_bias bench at slow showed the
+current at half its final value only 6.2 ns after the ramp, with PB at 0.55 V, NB at 0.42 V and
+SU still at 1.0 V. `XmStart` ran from PB into NB, so its gate drive was SU - NB, about 0.58 V
+against a threshold near 0.55 V at that corner: it was nearly off while NB climbed, and the loop
+crept up on its own gain. A stronger device did not help (1.0, 2.0 and 4.0 um gave 9.41, 9.20 and
+9.57 ns), because the drive, not the width, was missing.
+
+`XmStart` now pulls PB to VSS (0.3 by 0.5 um). Its gate drive is the whole of SU, the PMOS diode
+then mirrors a large current into NB, and the sense device turns SU off as NB arrives. The
+gm_bias bench gives 1.48, 0.91 and 0.63 ns at slow, tt and fast (schematic, `signoff sim
+signoff/anavarlc.toml gm_bias --corner slow,tt,fast`), with the final currents within 0.5 % of
+the old ones (13.98, 21.29 and 31.71 uA). The last figure is 0.16 uA higher than before, which is
+the start-up device's leakage at fast and 85 C. The planted fault that removes `XmStart` still
+reads 1e9 ns at slow. At the crossings (see the crossings note) it starts within 1.6 ns.
