@@ -34,3 +34,14 @@ two windows add about 5,400 points to the 25,000 of a run.
 power-up at a fixed code, with a plain 5 ps window from 41 to 45 ns, a window with corners every
 4 ps (as in the core bench) from 46 to 50 ns, and a reference window with corners every 1 ps from
 51 to 55 ns. It prints the first two against the reference.
+
+`make converge` at typical, schematic, with the PMOS-input OTA and the set point of the
+set point note:
+
+| Code | 5 ps step (GHz) | 4 ps corners (GHz) | 1 ps corners (GHz) | 5 ps error | 4 ps error |
+|---|---|---|---|---|---|
+| 0 | 4.70255 | 4.73528 | 4.73738 | -0.74 % | -0.044 % |
+| 255 | 6.32141 | 6.38428 | 6.38757 | -1.04 % | -0.052 % |
+
+So the core bench's frequency figures are within 0.06 % of the reference, inside the 0.2 % that
+the model's agreement needs. Each run took about 17 minutes under a load of eight.

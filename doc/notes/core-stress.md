@@ -78,3 +78,33 @@ corner's drain under about 1.45 V, and a smaller lift at fast.
 Revision E was later taken back because it broke the divider at slow, code 255 (see the core
 results note), so the cells carry revision B and the stress figures of revision B: 1.64 V at tt
 and slow and 1.62 V at fast, all in first_code 0 runs.
+
+## Third attempt: VB lifted 0.1 V with a flatter set point
+
+The terms after a step to code 255 at typical (core bench, schematic, revision E of the OTA):
+BP's mean falls 0.16 V within 2 ns as the control nodes fall, VB dips 0.04 V because the follower
+has to source the refill, and the swing jumps from 0.82 to 1.14 V. BP then reaches -0.445 V,
+3 ns after the step, against 1.2 V on any cell still at high capacitance.
+
+Three changes went in together. The follower's gate is tapped at 0.72 of the replica's Vsg below
+VDD (`XrTopTap`, `XrTapG`, rhigh 16.8 and 6.5 um), which lifts VB by about 0.1 V at every corner.
+The set point moved to the follower's source (set point note), which holds the swing nearer
+0.8 V. The bank feeds went from 500 to 330 ohm to refill the dip faster.
+
+| Run | stress_v | VDD - BP at | f code 255 | Start-up |
+|---|---|---|---|---|
+| tt, first_code 0 | 1.530 V | 2.6 ns after the step | 6.384 GHz | 5.16 ns |
+| slow, first_code 0 | 1.549 V | 3.6 ns after the step | 6.412 GHz | 10.9 ns |
+| fast, first_code 0 | 1.505 V | | 6.196 GHz | 3.77 ns |
+
+The lift of VB did almost all of it. BP's mean still fell 0.18 to 0.2 V within 2 ns, faster than
+either feed resistance refills it, so the 330 ohm feeds bought nothing at the peak while they
+cut the start-up margin at slow from 1.78 to 1.68 and doubled the start-up time there. They were
+taken back to 500 ohm, and the lift of VB stays. Code 255 at fast lost 85 MHz to the lift (6.28
+to 6.20 GHz), since the low-capacitance state moves toward accumulation.
+
+The row is still missed by 0.01 to 0.05 V after three attempts. What is left is set by the jump
+of the swing itself and by the charge of the control nodes, which arrive within 2 ns of the
+step, faster than the loop or any feed. The next step would be control nodes that move slowly
+(a weaker local decoder against the control node's decoupling, about 10 ns), which spreads both
+over the loop's response, at the cost of a slower code step.
