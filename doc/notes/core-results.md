@@ -130,3 +130,27 @@ corner, coverage 4.64 to 4.75 and 6.27 to 6.38 GHz, stress 1.40 to 1.64 V.
   development runs is the drift of the frequency between the two windows (up to 1.4 MHz in
   revision A, under 0.05 MHz in revision B). The integrated run with the real divider gave
   -0.87 MHz, which still includes that drift of revision A.
+
+## Revision F
+
+Revision F is E (the PMOS-input OTA) with the set point on the reference follower's source, VB
+lifted by 0.1 V, gm_bias's start-up device pulling PB to VSS, and the frequency windows at a fine
+step (see the set point, stress, gm_bias and frequency step notes). E came back once the test path
+divided at its smaller swing. The runs below are the sign-off configuration's `core` bench on the
+schematic with the whole macro, `signoff sim signoff/anavarlc.toml core --corner C --at
+first_code=K`. The first_code 0 rows are from the run with 330 ohm feeds, which were taken back
+to 500 ohm before the first_code 255 runs (see the stress note).
+
+| Run | Feeds | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 330 | 4.735 | 6.384 | 29.7 | 0.80 / 0.85 | 5.16 | 1.24 | 4.9 | 1.530 | 2.12 |
+| slow, 0 | 330 | 4.676 | 6.412 | 31.3 | 0.69 / 0.73 | 10.9 | 1.88 | 14.4 | 1.549 | 1.68 |
+| fast, 0 | 330 | 4.790 | 6.196 | 25.6 | 0.89 / 0.94 | 3.77 | 0.88 | 3.5 | 1.505 | 2.41 |
+| tt, 255 | 500 | 4.736 | 6.383 | 29.6 | 0.81 / 0.86 | 3.10 | 1.25 | 7.0 | 1.380 | 2.26 |
+| slow, 255 | 500 | 4.677 | 6.412 | 31.3 | 0.69 / 0.74 | 5.66 | 1.89 | 9.5 | 1.323 | 1.79 |
+| fast, 255 | 500 | 4.790 | 6.193 | 25.5 | 0.90 / 0.95 | 2.30 | 0.88 | 5.6 | 1.439 | 2.58 |
+
+The loop now settles within 15 ns at every corner, steps both ways, against 32.5 ns at slow with
+revision B. gm_bias reaches 90 % within 1.9 ns. The frequencies are about 0.7 % above those of
+revision B at tt because they are now converged, and code 255 is 60 to 90 MHz lower because of
+VB's lift. A core run took 14 to 15 minutes of one CPU under a load of eight.
