@@ -1,0 +1,213 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from meas import sweep
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+L_DIFF = 1.0e-9
+R_DIFF = 3.456
+
+
+def test_known_tank():
+    # 1.0 nH across 2.29 pF a side (1.145 pF differential) rings at 4.703 GHz without loss
+    assert sweep.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(4.7035e9, rel=1e-4)
+    # the coil's series resistance lowers it by about (R / L)^2 / (2 w^2), 0.7 % here
+    lossy = sweep.tank_frequency(L_DIFF, 2.29e-12, R_DIFF)
+    w2 = 1 / (L_DIFF * 1.145e-12) - (R_DIFF / L_DIFF) ** 2
+    assert lossy == pytest.approx(math.sqrt(w2) / (2 * math.pi), rel=1e-12)
+    assert lossy / sweep.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(0.99314, abs=1e-4)
+
+
+def test_factor_of_two():
+    # four times the capacitance halves the frequency; twice the capacitance does not
+    low = sweep.tank_frequency(L_DIFF, 4 * 1.24e-12)
+    high = sweep.tank_frequency(L_DIFF, 1.24e-12)
+    assert high / low == pytest.approx(2.0, rel=1e-12)
+    assert sweep.tank_frequency(L_DIFF, 2 * 1.24e-12) / low == pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+def test_bad_tank():
+    with pytest.raises(sweep.SweepError):
+        sweep.tank_frequency(L_DIFF, 0.0)
+    with pytest.raises(sweep.SweepError):
+        sweep.tank_frequency(L_DIFF, 1e-12, r_diff=100.0)
+
+
+def uniform_bank(lsb=4.15e-15, top=1.24e-12):
+    codes = np.arange(256)
+    c_side = top + (255 - codes) * lsb
+    return codes, sweep.tank_frequency(L_DIFF, c_side)
+
+
+def test_steps_of_uniform_bank():
+    codes, freqs = uniform_bank()
+    step = sweep.steps(codes, freqs)
+    assert len(step) == 255
+    # df = f dC / 2C per side: 4.3 MHz at code 0 and 10.7 MHz at code 255 for this plan
+    assert step[0] == pytest.approx(4.26e6, rel=0.01)
+    assert step[-1] == pytest.approx(10.7e6, rel=0.01)
+    assert np.all(np.diff(step) > 0)
+
+
+def test_steps_in_both_orders():
+    codes, freqs = uniform_bank()
+    forward = sweep.steps(codes, freqs)
+    backward = sweep.steps(codes[::-1], freqs[::-1])
+    assert np.array_equal(forward, backward)
+    shuffled = np.random.default_rng(1).permutation(256)
+    assert np.array_equal(sweep.steps(codes[shuffled], freqs[shuffled]), forward)
+
+
+def test_swapped_codes_give_a_negative_step():
+    codes, freqs = uniform_bank()
+    swapped = freqs.copy()
+    swapped[[43, 44]] = swapped[[44, 43]]
+    step = sweep.steps(codes, swapped)
+    assert step.min() == pytest.approx(-(freqs[44] - freqs[43]), rel=1e-9)
+    assert np.argmin(step) == 43
+    assert step[42] == pytest.approx(freqs[44] - freqs[42], rel=1e-9)
+    assert step[44] == pytest.approx(freqs[45] - freqs[43], rel=1e-9)
+
+
+def test_missing_or_repeated_code_fails():
+    codes, freqs = uniform_bank()
+    with pytest.raises(sweep.SweepError):
+        sweep.steps(codes[:-1], freqs[:-1])
+    repeated = codes.copy()
+    repeated[10] = 11
+    with pytest.raises(sweep.SweepError):
+        sweep.steps(repeated, freqs)
+    broken = freqs.copy()
+    broken[7] = np.nan
+    with pytest.raises(sweep.SweepError):
+        sweep.steps(codes, broken)
+
+
+def test_phasor_reads_capacitance():
+    freq = sweep.F_DRIVE
+    period = 1 / freq
+    t = np.arange(0, 6 * period, period / sweep.POINTS)
+    w = 2 * math.pi * freq
+    c_true, g_true, peak = 33e-15, 2e-6, 0.35
+    v = peak * np.sin(w * t)
+    i = c_true * peak * w * np.cos(w * t) + g_true * v
+    y = sweep.phasor(t, i, freq, 2 * period, 2) / sweep.phasor(t, v, freq, 2 * period, 2)
+    assert np.imag(y) / w == pytest.approx(c_true, rel=1e-6)
+    assert np.real(y) == pytest.approx(g_true, rel=1e-4)
+    # a current with its sign turned reads negative, and half the current half the capacitance
+    y_half = sweep.phasor(t, i / 2, freq, 2 * period, 2) / (-1j * peak)
+    assert np.imag(y_half) / w == pytest.approx(c_true / 2, rel=1e-6)
+
+
+def test_phasor_needs_the_whole_window():
+    freq = sweep.F_DRIVE
+    period = 1 / freq
+    t = np.arange(0, 3 * period, period / sweep.POINTS)
+    with pytest.raises(sweep.SweepError):
+        sweep.phasor(t, np.sin(t), freq, 2 * period, 2)
+
+
+def test_tank_model_recovers_its_parts():
+    w = 2 * math.pi * sweep.F_DRIVE
+    fixed, couple, lines = 500e-15, 8.0e-12, 85e-15
+    bank = {0: 2.2e-12, 128: 1.5e-12, 255: 0.75e-12}
+    admittance = {}
+    for code, c_bank in bank.items():
+        k = couple / (couple + lines + c_bank)
+        admittance[code] = (1j * w * (fixed + couple * (1 - k)), k)
+    got_fixed, got_couple, parasitic = sweep.tank_model(admittance, bank)
+    assert got_fixed == pytest.approx(fixed, rel=1e-9)
+    assert got_couple == pytest.approx(couple, rel=1e-9)
+    for code in bank:
+        assert parasitic[code] == pytest.approx(lines, rel=1e-6)
+
+
+def test_cell_states():
+    vdd = 1.2
+    high = np.full(256, vdd)
+    switched = high.copy()
+    switched[4:] = 0.0
+    states = sweep.cell_states({"xu0": switched, "xu63": high}, vdd)
+    assert not states["xu0"][:4].any() and states["xu0"][4:].all()
+    assert not states["xu63"].any()
+    half_way = switched.copy()
+    half_way[100] = 0.6
+    with pytest.raises(sweep.SweepError):
+        sweep.cell_states({"xu0": half_way}, vdd)
+
+
+def test_gray_order_back_to_codes():
+    index = np.arange(256)
+    table = {"v-sweep": index.astype(float), "v(x)": sweep.gray(index).astype(float)}
+    assert np.array_equal(sweep.by_code(table, ["x"], "test")["x"], index)
+
+
+def test_read_table(tmp_path):
+    table = sweep.read_table(CASES / "sweep_dc.txt", "v-sweep")
+    assert list(table) == ["v-sweep", "v(xcore.xu0.k)", "v(xcore.xhalf.k)"]
+    assert table["v(xcore.xu0.k)"][1] == pytest.approx(1.2)
+
+
+def test_truncated_table_fails(tmp_path):
+    text = (CASES / "sweep_dc.txt").read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text[:-9])
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(cut, "v-sweep")
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(text.splitlines()[:-1])[:-20] + "\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(short, "v-sweep")
+
+
+def test_garbled_table_fails(tmp_path):
+    text = (CASES / "sweep_dc.txt").read_text()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace("1.200000e+00", "1.2000x0e+00", 1))
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(garbled, "v-sweep")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(CASES / "sweep_dc.txt", "time")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(tmp_path / "absent.txt", "v-sweep")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(empty, "v-sweep")
+
+
+NETLIST_SCHEMATIC = """
+.subckt coil P N CT
+L1 P LP 0.5n
+R1 LP CT 1.728
+L2 N LN 0.5n
+R2 LN CT 1.728
+.ends coil
+.subckt core P N CT
+Xu10 BP BN RF1 RP1 C5 VDD VSS var_unit
+.ends core
+"""
+
+NETLIST_EXTRACTED = """
+.subckt core P N CT
+XM1 xu10_k BP xu10_k xu10_k sg13_lv_pmos w=1.35u l=0.5u
+.ends core
+"""
+
+
+def test_netlist_reading():
+    assert sweep.coil_values(NETLIST_SCHEMATIC) == pytest.approx((1.0e-9, 3.456))
+    assert sweep.control_net(NETLIST_SCHEMATIC, "xu10") == "xcore.xu10.k"
+    assert sweep.control_net(NETLIST_EXTRACTED, "xu10") == "xcore.xu10_k"
+    with pytest.raises(sweep.SweepError):
+        sweep.control_net(NETLIST_SCHEMATIC, "xu11")
+    with pytest.raises(sweep.SweepError):
+        sweep.coil_values(NETLIST_EXTRACTED)
+    assert sweep.spice_number("14.7u") == pytest.approx(14.7e-6)
+    assert sweep.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(sweep.SweepError):
+        sweep.spice_number("abc")
