@@ -189,18 +189,23 @@ def coil_values(netlist):
     return inductance, resistance
 
 
-def control_net(netlist, cell, core="xcore"):
-    """Name of a bank cell's control node K below the core instance.
+def core_net(netlist, name, core="xcore"):
+    """Name of a core net below the core instance, for the schematic or an extracted core.
 
-    The schematic core holds the cell as an instance (xu10, net xcore.xu10.k); an extracted
-    core is flat, and its net reads xu10_k (net xcore.xu10_k).
+    name is the schematic's path inside the core, for example bp or xu10/k. The schematic core
+    holds the cell as an instance (net xcore.xu10.k); an extracted core is flat, and its nets
+    read like xu10_k (net xcore.xu10_k).
     """
     body = subckt_body(netlist, "core").lower()
+    if "/" not in name:
+        return f"{core}.{name}"
+    cell, net = name.split("/")
     if re.search(rf"(?m)^\s*{cell}\s", body):
-        return f"{core}.{cell}.k"
-    if re.search(rf"(?<![\w.]){cell}_k(?![\w.])", body):
-        return f"{core}.{cell}_k"
-    raise SweepError(f"core has neither an instance {cell} nor a net {cell}_k")
+        return f"{core}.{cell}.{net}"
+    flat = f"{cell}_{net}"
+    if re.search(rf"(?<![\w.]){flat}(?![\w.])", body):
+        return f"{core}.{flat}"
+    raise SweepError(f"core has neither an instance {cell} nor a net {flat}")
 
 
 def by_code(table, names, path):
@@ -322,7 +327,7 @@ def decoder_deck(levels, nets):
     return "\n".join(lines) + "\n"
 
 
-def core_deck(levels):
+def core_deck(levels, bank_nets):
     """The core and everything on the tank lines, driven at the regulated swing, one copy at
     each check code with its lines at the encoder's DC levels."""
     period, step = timing()
@@ -349,7 +354,8 @@ def core_deck(levels):
             f"XloadP{s} p{s} 0 cap_cmim w=3.16u l=3.16u",
             f"XloadN{s} n{s} 0 cap_cmim w=3.16u l=3.16u",
         ]
-        saves += [f"vp{s}#branch", f"vn{s}#branch", f"v(xcore{s}.bp)", f"v(xcore{s}.bn)"]
+        saves += [f"vp{s}#branch", f"vn{s}#branch"]
+    saves += [f"v({net})" for net in bank_nets]
     lines += ["", ".control", "set num_threads=1",
               "save " + " ".join(saves),
               f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
@@ -411,17 +417,21 @@ def bank_capacitance(capacitance, states):
     return total
 
 
-def core_admittance(table, path="core table"):
-    """Per-side input admittance and bank ratio of the driven core at each check code."""
+def core_admittance(table, bank_nets, path="core table"):
+    """Per-side input admittance and bank ratio of the driven core at each check code.
+
+    bank_nets holds the BP and BN nets of the copies at codes 0, 128 and 255, in that order.
+    """
     period = 1.0 / F_DRIVE
     t = column(table, "time", path)
     t0 = CORE_SETTLE_CYCLES * period
+    tank = -1j * 2 * TANK_PEAK   # phasor of P - N
     result = {}
-    for code in CHECK_CODES:
+    for number, code in enumerate(CHECK_CODES):
         s = f"_{code}"
+        bp, bn = bank_nets[2 * number:2 * number + 2]
         current = -(column(table, f"vp{s}#branch", path) - column(table, f"vn{s}#branch", path))
-        bank = column(table, f"v(xcore{s}.bp)", path) - column(table, f"v(xcore{s}.bn)", path)
-        tank = -1j * 2 * TANK_PEAK
+        bank = column(table, f"v({bp})", path) - column(table, f"v({bn})", path)
         admittance = phasor(t, current, F_DRIVE, t0, MEASURE_CYCLES) / tank
         ratio = phasor(t, bank, F_DRIVE, t0, MEASURE_CYCLES) / tank
         result[code] = (admittance, ratio)
@@ -455,7 +465,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     l_diff, r_diff = coil_values(netlist)
-    nets = {cell: control_net(netlist, cell) for cell in CELLS}
+    nets = {cell: core_net(netlist, f"{cell}/k") for cell in CELLS}
+    bank_nets = [core_net(netlist, side, f"xcore_{code}") for code in CHECK_CODES
+                 for side in ("bp", "bn")]
     cpu = {}
 
     cpu["cells"] = simulate(folder, "cells", cells_deck(vdd), ["cells_high.txt", "cells_low.txt"])
@@ -471,8 +483,8 @@ def main():
     states = cell_states({cell: controls[net] for cell, net in nets.items()}, vdd)
     bank = bank_capacitance(capacitance, states)
 
-    cpu["core"] = simulate(folder, "core", core_deck(levels), ["core.txt"])
-    admittance = core_admittance(read_table(folder / "core.txt", "time"))
+    cpu["core"] = simulate(folder, "core", core_deck(levels, bank_nets), ["core.txt"])
+    admittance = core_admittance(read_table(folder / "core.txt", "time"), bank_nets)
     fixed, couple, parasitic = tank_model(admittance, bank)
     bank_lines = (parasitic[0] + parasitic[255]) / 2.0
 

@@ -201,10 +201,11 @@ XM1 xu10_k BP xu10_k xu10_k sg13_lv_pmos w=1.35u l=0.5u
 
 def test_netlist_reading():
     assert sweep.coil_values(NETLIST_SCHEMATIC) == pytest.approx((1.0e-9, 3.456))
-    assert sweep.control_net(NETLIST_SCHEMATIC, "xu10") == "xcore.xu10.k"
-    assert sweep.control_net(NETLIST_EXTRACTED, "xu10") == "xcore.xu10_k"
+    assert sweep.core_net(NETLIST_SCHEMATIC, "xu10/k") == "xcore.xu10.k"
+    assert sweep.core_net(NETLIST_EXTRACTED, "xu10/k") == "xcore.xu10_k"
+    assert sweep.core_net(NETLIST_EXTRACTED, "bp", "xcore_0") == "xcore_0.bp"
     with pytest.raises(sweep.SweepError):
-        sweep.control_net(NETLIST_SCHEMATIC, "xu11")
+        sweep.core_net(NETLIST_SCHEMATIC, "xu11/k")
     with pytest.raises(sweep.SweepError):
         sweep.coil_values(NETLIST_EXTRACTED)
     assert sweep.spice_number("14.7u") == pytest.approx(14.7e-6)

@@ -1,0 +1,149 @@
+# Code sweep
+
+The sweep bench gives the frequency of all 256 codes and the steps between them, judged by the
+rows step_min (at least 2 MHz) and step_max (at most 15 MHz) with 5 mismatch samples at tt, slow
+and fast. A driven transient of the whole core at every code would cost 9 to 13 minutes a sample,
+so we build the tank by superposition instead. Every bank cell is measured on its own in both
+states, a DC pass says which state each cell is in at each code, and the tank's equation turns the
+sum into a frequency. Three driven transients of the whole core at codes 0, 128 and 255 give the
+fixed part of the tank and check the result. `meas/sweep.py` writes and runs the decks and does the
+arithmetic. It is a command bench, so it takes every block from `$SIGNOFF_NETLIST`.
+
+## How it works
+
+| Step | Deck | What it gives |
+|---|---|---|
+| Cells | `cells.sp`: the 64 units (63 switched and the dummy), the half and the quarter, each its own instance, BP and BN driven at 0.35 V peak, 5.5 GHz, around VB from gm_bias and vb_buf | per-side capacitance of every cell, high and low |
+| Encoder | `encoder.sp`: the encoder alone, DC sweep over all 256 codes | the level of every row, column, DH and DQ line at every code |
+| Decoders | `decoders.sp`: the core, its lines held at the encoder's DC levels, DC sweep over all 256 codes | the control node K of every cell at every code |
+| Core | `core.sp`: three copies of the core with gm_bias, vb_buf, amp_loop, the CML divider input (bias, TEST_EN = 0) and the 15 fF LO load a side, P and N driven at 0.4 V peak (0.8 V differential, the loop's set point) around 0.65 V | input admittance and the bank's share of the swing at codes 0, 128 and 255 |
+
+Each cell's capacitance comes from the fundamental of its drive current over two whole cycles,
+after two cycles of settling. The P and N sides are averaged. One run holds every cell high, and a
+second run on the same instances (so on the same mismatch draws) holds them low. Each run starts
+from its own operating point. All cells share one transient, so they see exactly the same fixed
+time step (100 points a period, 1.82 ps) and integration method (gear). Units are separate
+instances and never m copies, so each has its own draw. The fingers of one varactor share a
+draw, as they do in the kit.
+
+A cell's state is read from its control node. K near 0 is low capacitance, K near VDD is high, and
+a node between 20 % and 80 % of VDD fails the bench. A cell wired to the wrong line therefore
+shows up as the wrong state at some codes, whatever the schematic says it should do.
+
+The core copies give, per side, the input admittance Y and the ratio k of the bank swing (BP - BN)
+to the tank swing (P - N). With Y = Yfixed + Ycouple (1 - k) at codes 0 and 255 we solve for the
+fixed part (pair, fixed MIMs, tank wires, amp_loop's detector, the divider input and the LO load)
+and the coupling MIM. The bank side then holds Ycouple (1 - k) / k, and what is left after the sum
+of the cells is the bank lines' own capacitance (wires and feeds). We take the mean of the values
+at codes 0 and 255. The tank of code n is then, per side,
+
+    C(n) = Cfixed + Ccouple (Clines + Cbank(n)) / (Ccouple + Clines + Cbank(n))
+
+and its frequency follows from the coil read from the `coil` subcircuit (1.0 nH and 3.456 ohm
+differential), w^2 = 1 / (L C(n) / 2) - (R / L)^2. The steps are f(n + 1) - f(n) in code order, so
+a code that lowers the frequency gives a negative step_min, which no sorting can hide.
+
+The bench prints step_min_mhz and step_max_mhz, the frequencies f0_ghz, f128_ghz and f255_ghz,
+and check0_mhz, check128_mhz and check255_mhz, the sweep's frequency less that of the driven core
+at the same code through the same equation. Code 128 is a true prediction. At codes 0 and 255 the
+check only shows how well one line capacitance fits both ends. It also prints the parts it found
+(c_fixed_ff, c_couple_ff, c_bank_lines_ff) and the mean unit capacitance in both states.
+
+## Net names
+
+The decks reach two kinds of core nets, BP and BN of each copy and K of every cell. `core_net` in
+`meas/sweep.py` is the one place that names them. In the schematic K of unit 10 is `xcore.xu10.k`.
+An extracted core is flat and its net reads `xu10_k`, so the name becomes `xcore.xu10_k`. BP and
+BN must keep their labels in the layout.
+
+## Results
+
+All figures are from the schematic with estimated wire loads, none from an extracted layout.
+The mismatch figures come from one run, `signoff run` of a development configuration that holds
+only this bench and the column-line fault with the locked limits (`--only faults`, `-j 2`). Its
+clean pass ran the rows step_min and step_max over 5 samples at each corner, and both passed.
+The nominal figures (no mismatch) come from `signoff sim` of this bench with `--samples 0`, one
+corner a run.
+
+| Corner | step_min (MHz) | step_max (MHz) | f0 (GHz) | f128 (GHz) | f255 (GHz) |
+|---|---|---|---|---|---|
+| tt, nominal | 3.70 | 12.47 | 4.715 | 5.322 | 6.428 |
+| slow, nominal | 3.77 | 12.82 | 4.661 | 5.280 | 6.413 |
+| fast, nominal | 3.50 | 11.15 | 4.775 | 5.344 | 6.353 |
+| tt, 5 samples | 3.63 to 3.70 | 12.51 to 12.54 | 4.715 to 4.717 | 5.322 to 5.323 | 6.427 to 6.432 |
+| slow, 5 samples | 3.70 to 3.78 | 12.85 to 12.89 | 4.661 to 4.662 | 5.279 to 5.281 | 6.411 to 6.415 |
+| fast, 5 samples | 3.44 to 3.51 | 11.17 to 11.25 | 4.775 to 4.777 | 5.344 to 5.347 | 6.351 to 6.360 |
+
+The worst figures are 3.44 MHz (fast, sample 4) and 12.89 MHz (slow, sample 3). The smallest
+step is always at the bottom (codes 0 to 3) and the largest at the top (codes 251 to 254). The top
+step is largest at slow, not at fast, because slow carries the capacitor corner wcs, which makes
+the coupling MIM 8.8 pF against 7.2 pF at fast (bcs), and a larger series MIM passes more of each
+step to the tank.
+
+| Corner | Cfixed (fF) | Ccouple (fF) | Clines (fF) | Unit high / low (fF) |
+|---|---|---|---|---|
+| tt | 499 to 502 | 8004 to 8027 | 84 to 89 | 33.2 / 10.5 |
+| slow | 533 to 535 | 8803 to 8824 | 92 to 96 | 32.6 / 9.7 |
+| fast | 467 to 471 | 7205 to 7229 | 75 to 78 | 33.8 / 11.9 |
+
+Checks against the driven core, in MHz:
+
+| Run | Code 0 | Code 128 | Code 255 |
+|---|---|---|---|
+| tt, nominal | +0.92 | -1.38 | -2.44 |
+| slow, nominal | +0.77 | -1.08 | -2.17 |
+| fast, nominal | +1.31 | -2.40 | -3.28 |
+| tt, 5 samples | +0.09 to +2.66 | -0.81 to +0.91 | -8.38 to +0.37 |
+| slow, 5 samples | -0.23 to +1.76 | -1.48 to +0.57 | -5.55 to +1.25 |
+| fast, 5 samples | +0.49 to +4.69 | -3.27 to +2.56 | -14.16 to -0.67 |
+
+Under mismatch the driven core has its own draws, which are not those of the separate cells, so
+the spread of the sampled checks is mostly the difference between two draws of 66 cells. The
+nominal runs show the method's own error, 3.3 MHz or less.
+
+The core bench (revision B, 2 ps step) reads 4.695 and 6.383 GHz at tt, 4.638 and 6.370 GHz at
+slow and 4.748 and 6.283 GHz at fast for codes 0 and 255. The sweep is 0.4 to 1.2 % higher. Part
+of that is the core bench's own time step, which reads the tank 0.7 to 1.0 % low. The datasheet
+compares the two.
+
+## Run time
+
+A sample takes 51 to 78 s of one CPU in the run above, against a budget of 90 s. The cells take
+8 to 10 s, the encoder 6 to 12 s, the decoders 16 to 32 s and the driven core 19 to 28 s, with
+slow the slowest corner. The machine was shared with other simulations, which spreads these
+figures. The fault check of that
+run took 978 s on two cores for 30 samples (15 clean, 15 with the fault).
+
+## Assumptions and limits
+
+- The tank common mode is held at 0.65 V. The core bench at tt settles at 0.68 V at code 0 and
+  0.61 V at code 255. Moving it from 0.6 to 0.7 V moved Cfixed by 3.8 fF, f255 by 10 MHz and the
+  top step by 0.06 MHz (nominal runs at tt), so over the codes it shifts each step by about
+  0.05 MHz. The other corners were not run at another common mode.
+- The bank's swing is taken as 0.35 V for every cell at every code. Behind the MIM it is 0.31 V
+  at code 0 and 0.36 V at code 255 (k = 0.78 and 0.91 at tt). The check at code 128 covers what
+  this costs in the middle of the band.
+- The cells are measured as separate instances of the cell subcircuits, so an extracted core
+  adds its parasitics only through the driven copies, that is through Cfixed, Ccouple and Clines.
+  Parasitics that differ from cell to cell are not seen.
+- The DC pass holds VB at 0.2 V and the tank at 0.65 V, since only logic levels count there.
+- Both DC passes run with reltol 1e-3, because they need logic levels only.
+- The crossings of process, capacitor corner, supply and temperature were not run.
+
+## Planted fault
+
+`tests/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, so it
+switches with unit 11. Codes 44 to 47 then repeat the bank of codes 40 to 43. The run above caught
+it on step_min at every one of its 15 samples, with step_min from -13.16 to -12.06 MHz (from code
+43 to 44) and step_max from 20.3 to 22.2 MHz (from code 47 to 48).
+
+## Problems met
+
+- The first cells deck switched every cell from high to low halfway through one transient. The
+  low state read 16.1 fF instead of 10.5 fF, because K discharges through the decoder's 0.3 um
+  NMOS into about 170 fF and needs about 2 ns. The two states now run as two transients, each from
+  its own operating point.
+- One DC pass of the encoder and the core together took 81 s. Every flip deep in the encoder took
+  about 40 Newton iterations, and each iteration evaluated the whole bank. The encoder now runs
+  alone, the core runs with its lines held at the encoder's levels, and both visit the codes in
+  Gray order, so one input moves at a time. The two passes take about 26 s together.
