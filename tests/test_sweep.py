@@ -212,3 +212,46 @@ def test_netlist_reading():
     assert sweep.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(sweep.SweepError):
         sweep.spice_number("abc")
+
+
+def cell_tables(high=33e-15, low=10e-15):
+    """Drive currents of every cell as ngspice reports them: a source's branch current flows
+    into its positive node, so it is minus the cell's current."""
+    freq = sweep.F_DRIVE
+    w = 2 * math.pi * freq
+    period = 1 / freq
+    t = np.arange(0, (sweep.SETTLE_CYCLES + sweep.MEASURE_CYCLES) * period + period / 2,
+                  period / sweep.POINTS)
+    tables = []
+    for c_cell in (high, low):
+        table = {"time": t}
+        for cell in sweep.CELLS:
+            into_p = c_cell * sweep.BANK_PEAK * w * np.cos(w * t)
+            table[f"vp_{cell}#branch"] = -into_p
+            table[f"vn_{cell}#branch"] = into_p
+        tables.append(table)
+    return tables
+
+
+def test_cell_capacitance_known():
+    values = sweep.cell_capacitance(cell_tables())
+    assert values["xu0"]["high"] == pytest.approx(33e-15, rel=1e-6)
+    assert values["xquarter"]["low"] == pytest.approx(10e-15, rel=1e-6)
+
+
+def test_cell_capacitance_in_the_wrong_order_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.cell_capacitance(cell_tables(high=10e-15, low=33e-15))
+    # a current of the wrong sign reads as a negative capacitance
+    with pytest.raises(sweep.SweepError):
+        sweep.cell_capacitance(cell_tables(high=-33e-15, low=-10e-15))
+
+
+def test_bank_sum():
+    values = {"xu0": {"high": 30e-15, "low": 10e-15}, "xhalf": {"high": 15e-15, "low": 5e-15}}
+    states = {"xu0": np.arange(256) >= 4, "xhalf": np.arange(256) % 4 >= 2}
+    bank = sweep.bank_capacitance(values, states)
+    assert bank[0] == pytest.approx(45e-15)
+    assert bank[2] == pytest.approx(35e-15)
+    assert bank[4] == pytest.approx(25e-15)
+    assert bank[7] == pytest.approx(15e-15)
