@@ -101,10 +101,12 @@ Under mismatch the driven core has its own draws, which are not those of the sep
 the spread of the sampled checks is mostly the difference between two draws of 66 cells. The
 nominal runs show the method's own error, 3.3 MHz or less.
 
-The core bench (revision B, 2 ps step) reads 4.695 and 6.383 GHz at tt, 4.638 and 6.370 GHz at
-slow and 4.748 and 6.283 GHz at fast for codes 0 and 255. The sweep is 0.4 to 1.2 % higher. Part
-of that is the core bench's own time step, which reads the tank 0.7 to 1.0 % low. The datasheet
-compares the two.
+The core bench, with the pair oscillating, reads 4.695 and 6.383 GHz for codes 0 and 255 at tt
+(`signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on these cells), and 4.638
+and 6.370 GHz at slow and 4.748 and 6.283 GHz at fast (the last sign-off run, in the core results
+note). The sweep reads 0.4 to 1.2 % higher. Most of that is the core bench's 5 ps maximum time
+step, which reads the tank 0.7 to 1.0 % low. A convergence run of the macro at tt with a 1 ps
+step gave 4.730 and 6.438 GHz, within 0.3 % of the sweep. The datasheet compares the two.
 
 ## Run time
 
