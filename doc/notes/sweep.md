@@ -105,8 +105,8 @@ The core bench, with the pair oscillating, reads 4.695 and 6.383 GHz for codes 0
 (`signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on these cells), and 4.638
 and 6.370 GHz at slow and 4.748 and 6.283 GHz at fast (the last sign-off run, in the core results
 note). The sweep reads 0.4 to 1.2 % higher. Most of that is the core bench's 5 ps maximum time
-step, which reads the tank 0.7 to 1.0 % low. A convergence run of the macro at tt with a 1 ps
-step gave 4.730 and 6.438 GHz, within 0.3 % of the sweep. The datasheet compares the two.
+step, which reads the tank 0.7 to 1.0 % low. The design review of the first cut (finding V3)
+recorded 4.730 and 6.438 GHz for the macro at tt with a 1 ps step, within 0.3 % of the sweep. The datasheet compares the two.
 
 ## Run time
 
