@@ -123,8 +123,9 @@ run took 978 s on two cores for 30 samples (15 clean, 15 with the fault).
   top step by 0.06 MHz (nominal runs at tt), so over the codes it shifts each step by about
   0.05 MHz. The other corners were not run at another common mode.
 - The bank's swing is taken as 0.35 V for every cell at every code. Behind the MIM it is 0.31 V
-  at code 0 and 0.36 V at code 255 (k = 0.78 and 0.91 at tt). The check at code 128 covers what
-  this costs in the middle of the band.
+  at code 0 and 0.36 V at code 255 (k = 0.78 and 0.91 at tt). Nominal runs at tt with every
+  cell driven at 0.31 V and at 0.37 V gave step_min 3.70 and 3.69 MHz and step_max 12.55 and
+  12.43 MHz, against 3.70 and 12.47 MHz at 0.35 V, so the steps move by under 1 %.
 - The cells are measured as separate instances of the cell subcircuits, so an extracted core
   adds its parasitics only through the driven copies, that is through Cfixed, Ccouple and Clines.
   Parasitics that differ from cell to cell are not seen.
