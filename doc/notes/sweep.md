@@ -97,16 +97,20 @@ Checks against the driven core, in MHz:
 | slow, 5 samples | -0.23 to +1.76 | -1.48 to +0.57 | -5.55 to +1.25 |
 | fast, 5 samples | +0.49 to +4.69 | -3.27 to +2.56 | -14.16 to -0.67 |
 
-Under mismatch the driven core has its own draws, which are not those of the separate cells, so
-the spread of the sampled checks is mostly the difference between two draws of 66 cells. The
-nominal runs show the method's own error, 3.3 MHz or less.
+Under mismatch every copy of the core and every separate cell has its own draws. The fit divides
+the difference between the copies at codes 0 and 255 by the change of k (about 0.13), so a
+femtofarad of difference between the copies' banks moves Ccouple by several femtofarads, and the
+sampled checks spread by up to 14 MHz at code 255. This moves all codes together. The steps move
+far less, and the spread of step_max over the samples (0.7 % at most) includes it. The nominal
+runs show the method's own error, 3.3 MHz or less.
 
 The core bench, with the pair oscillating, reads 4.695 and 6.383 GHz for codes 0 and 255 at tt
 (`signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on these cells), and 4.638
 and 6.370 GHz at slow and 4.748 and 6.283 GHz at fast (the last sign-off run, in the core results
 note). The sweep reads 0.4 to 1.2 % higher. Most of that is the core bench's 5 ps maximum time
 step, which reads the tank 0.7 to 1.0 % low. The design review of the first cut (finding V3)
-recorded 4.730 and 6.438 GHz for the macro at tt with a 1 ps step, within 0.3 % of the sweep. The datasheet compares the two.
+recorded 4.730 and 6.438 GHz for the macro at tt with a 1 ps step, within 0.3 % of the sweep.
+The datasheet compares the two.
 
 ## Run time
 
