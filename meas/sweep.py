@@ -328,39 +328,37 @@ def decoder_deck(levels, nets):
 
 
 def core_deck(levels, bank_nets):
-    """The core and everything on the tank lines, driven at the regulated swing, one copy at
-    each check code with its lines at the encoder's DC levels."""
+    """The core and everything on the tank lines, driven at the regulated swing. One copy runs at
+    codes 0, 128 and 255 in turn, each run from its own operating point, so every code sees the
+    same mismatch draws and the bank starts at its DC bias."""
     period, step = timing()
     stop = (CORE_SETTLE_CYCLES + MEASURE_CYCLES) * period
+    first = CHECK_CODES[0]
     lines = ["* sweep: whole core driven at the tank's swing, codes 0, 128 and 255", *deck_header(),
-             "", "Vdd vdd 0 {vdd}", "Vtest test_en 0 0"]
-    saves = []
+             "", "Vdd vdd 0 {vdd}", "Vtest test_en 0 0", ""]
+    lines += [f"V{line} {line} 0 {levels[line][first]:.6g}" for line in LINES]
+    lines += [
+        "Xgmb pb nb vdd 0 gm_bias",
+        "Xvb vb nb vdd 0 vb_buf",
+        f"Vp p 0 dc {TANK_CM} sin({TANK_CM} {TANK_PEAK} {F_DRIVE:.6e})",
+        f"Vn n 0 dc {TANK_CM} sin({TANK_CM} {-TANK_PEAK} {F_DRIVE:.6e})",
+        f"Vct ct 0 {TANK_CM}",
+        "Xcore p n ct vg vb " + " ".join(LINES) + " vdd 0 core",
+        "Xloop p n ct vg pb nb vdd 0 amp_loop",
+        "Ibias 0 ibias {ibias}",
+        "Xbias vdd 0 ibias test_en tb bias",
+        "Xcml vdd 0 p n test_en tb qp qn cml_div2",
+        "XloadP p 0 cap_cmim w=3.16u l=3.16u",
+        "XloadN n 0 cap_cmim w=3.16u l=3.16u",
+    ]
+    saves = ["vp#branch", "vn#branch"] + [f"v({net})" for net in bank_nets]
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves),
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for code in CHECK_CODES:
-        s = f"_{code}"
-        lines.append("")
-        lines += [f"V{line}{s} {line}{s} 0 {levels[line][code]:.6g}" for line in LINES]
-        ports = " ".join(f"{line}{s}" for line in LINES)
-        lines += [
-            f"Xgmb{s} pb{s} nb{s} vdd 0 gm_bias",
-            f"Xvb{s} vb{s} nb{s} vdd 0 vb_buf",
-            f"Vp{s} p{s} 0 dc {TANK_CM} sin({TANK_CM} {TANK_PEAK} {F_DRIVE:.6e})",
-            f"Vn{s} n{s} 0 dc {TANK_CM} sin({TANK_CM} {-TANK_PEAK} {F_DRIVE:.6e})",
-            f"Vct{s} ct{s} 0 {TANK_CM}",
-            f"Xcore{s} p{s} n{s} ct{s} vg{s} vb{s} {ports} vdd 0 core",
-            f"Xloop{s} p{s} n{s} ct{s} vg{s} pb{s} nb{s} vdd 0 amp_loop",
-            f"Ibias{s} 0 ibias{s} {{ibias}}",
-            f"Xbias{s} vdd 0 ibias{s} test_en tb{s} bias",
-            f"Xcml{s} vdd 0 p{s} n{s} test_en tb{s} qp{s} qn{s} cml_div2",
-            f"XloadP{s} p{s} 0 cap_cmim w=3.16u l=3.16u",
-            f"XloadN{s} n{s} 0 cap_cmim w=3.16u l=3.16u",
-        ]
-        saves += [f"vp{s}#branch", f"vn{s}#branch"]
-    saves += [f"v({net})" for net in bank_nets]
-    lines += ["", ".control", "set num_threads=1",
-              "save " + " ".join(saves),
-              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-              "linearize", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "wrdata core.txt " + " ".join(saves), ".endc", ".end"]
+        lines += [f"alter v{line} dc={levels[line][code]:.6g}" for line in LINES]
+        lines += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", "linearize",
+                  f"wrdata core_{code}.txt " + " ".join(saves)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -418,24 +416,17 @@ def bank_capacitance(capacitance, states):
 
 
 def core_admittance(table, bank_nets, path="core table"):
-    """Per-side input admittance and bank ratio of the driven core at each check code.
-
-    bank_nets holds the BP and BN nets of the copies at codes 0, 128 and 255, in that order.
-    """
+    """Per-side input admittance of the driven core and the bank's share k of the tank swing."""
     period = 1.0 / F_DRIVE
     t = column(table, "time", path)
     t0 = CORE_SETTLE_CYCLES * period
     tank = -1j * 2 * TANK_PEAK   # phasor of P - N
-    result = {}
-    for number, code in enumerate(CHECK_CODES):
-        s = f"_{code}"
-        bp, bn = bank_nets[2 * number:2 * number + 2]
-        current = -(column(table, f"vp{s}#branch", path) - column(table, f"vn{s}#branch", path))
-        bank = column(table, f"v({bp})", path) - column(table, f"v({bn})", path)
-        admittance = phasor(t, current, F_DRIVE, t0, MEASURE_CYCLES) / tank
-        ratio = phasor(t, bank, F_DRIVE, t0, MEASURE_CYCLES) / tank
-        result[code] = (admittance, ratio)
-    return result
+    bp, bn = bank_nets
+    current = -(column(table, "vp#branch", path) - column(table, "vn#branch", path))
+    bank = column(table, f"v({bp})", path) - column(table, f"v({bn})", path)
+    admittance = phasor(t, current, F_DRIVE, t0, MEASURE_CYCLES) / tank
+    ratio = phasor(t, bank, F_DRIVE, t0, MEASURE_CYCLES) / tank
+    return admittance, ratio
 
 
 def tank_model(admittance, bank):
@@ -466,8 +457,7 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     l_diff, r_diff = coil_values(netlist)
     nets = {cell: core_net(netlist, f"{cell}/k") for cell in CELLS}
-    bank_nets = [core_net(netlist, side, f"xcore_{code}") for code in CHECK_CODES
-                 for side in ("bp", "bn")]
+    bank_nets = [core_net(netlist, "bp"), core_net(netlist, "bn")]
     cpu = {}
 
     cpu["cells"] = simulate(folder, "cells", cells_deck(vdd), ["cells_high.txt", "cells_low.txt"])
@@ -483,8 +473,10 @@ def main():
     states = cell_states({cell: controls[net] for cell, net in nets.items()}, vdd)
     bank = bank_capacitance(capacitance, states)
 
-    cpu["core"] = simulate(folder, "core", core_deck(levels, bank_nets), ["core.txt"])
-    admittance = core_admittance(read_table(folder / "core.txt", "time"), bank_nets)
+    outputs = [f"core_{code}.txt" for code in CHECK_CODES]
+    cpu["core"] = simulate(folder, "core", core_deck(levels, bank_nets), outputs)
+    admittance = {code: core_admittance(read_table(folder / name, "time"), bank_nets, name)
+                  for code, name in zip(CHECK_CODES, outputs)}
     fixed, couple, parasitic = tank_model(admittance, bank)
     bank_lines = (parasitic[0] + parasitic[255]) / 2.0
 
