@@ -16,7 +16,7 @@ arithmetic. It is a command bench, so it takes every block from `$SIGNOFF_NETLIS
 | Cells | `cells.sp`: the 64 units (63 switched and the dummy), the half and the quarter, each its own instance, BP and BN driven at 0.35 V peak, 5.5 GHz, around VB from gm_bias and vb_buf | per-side capacitance of every cell, high and low |
 | Encoder | `encoder.sp`: the encoder alone, DC sweep over all 256 codes | the level of every row, column, DH and DQ line at every code |
 | Decoders | `decoders.sp`: the core, its lines held at the encoder's DC levels, DC sweep over all 256 codes | the control node K of every cell at every code |
-| Core | `core.sp`: three copies of the core with gm_bias, vb_buf, amp_loop, the CML divider input (bias, TEST_EN = 0) and the 15 fF LO load a side, P and N driven at 0.4 V peak (0.8 V differential, the loop's set point) around 0.65 V | input admittance and the bank's share of the swing at codes 0, 128 and 255 |
+| Core | `core.sp`: the core with gm_bias, vb_buf, amp_loop, the CML divider input (bias, TEST_EN = 0) and the 15 fF LO load a side, P and N driven at 0.4 V peak (0.8 V differential, the loop's set point) around 0.65 V, its lines at the encoder's levels for codes 0, 128 and 255 in three runs | input admittance and the bank's share of the swing at codes 0, 128 and 255 |
 
 Each cell's capacitance comes from the fundamental of its drive current over two whole cycles,
 after two cycles of settling. The P and N sides are averaged. One run holds every cell high, and a
@@ -30,12 +30,14 @@ A cell's state is read from its control node. K near 0 is low capacitance, K nea
 a node between 20 % and 80 % of VDD fails the bench. A cell wired to the wrong line therefore
 shows up as the wrong state at some codes, whatever the schematic says it should do.
 
-The core copies give, per side, the input admittance Y and the ratio k of the bank swing (BP - BN)
-to the tank swing (P - N). With Y = Yfixed + Ycouple (1 - k) at codes 0 and 255 we solve for the
-fixed part (pair, fixed MIMs, tank wires, amp_loop's detector, the divider input and the LO load)
-and the coupling MIM. The bank side then holds Ycouple (1 - k) / k, and what is left after the sum
-of the cells is the bank lines' own capacitance (wires and feeds). We take the mean of the values
-at codes 0 and 255. The tank of code n is then, per side,
+The three core runs share one instance, so they see the same mismatch draws, and each starts from
+its own operating point, so the bank starts at its DC bias (in a longer trial run at tt the mean of
+BP moved by under 1 mV over 12 cycles). They give, per side, the input admittance Y and the ratio k
+of the bank swing (BP - BN) to the tank swing (P - N). With Y = Yfixed + Ycouple (1 - k) at codes 0
+and 255 we solve for the fixed part (pair, fixed MIMs, tank wires, amp_loop's detector, the divider
+input and the LO load) and the coupling MIM. The bank side then holds Ycouple (1 - k) / k, and what
+is left after the sum of the cells is the bank lines' own capacitance (wires and feeds). We take
+the mean of the values at codes 0 and 255. The tank of code n is then, per side,
 
     C(n) = Cfixed + Ccouple (Clines + Cbank(n)) / (Ccouple + Clines + Cbank(n))
 
@@ -51,7 +53,7 @@ check only shows how well one line capacitance fits both ends. It also prints th
 
 ## Net names
 
-The decks reach two kinds of core nets, BP and BN of each copy and K of every cell. `core_net` in
+The decks reach two kinds of core nets, BP and BN of the core and K of every cell. `core_net` in
 `meas/sweep.py` is the one place that names them. In the schematic K of unit 10 is `xcore.xu10.k`.
 An extracted core is flat and its net reads `xu10_k`, so the name becomes `xcore.xu10_k`. BP and
 BN must keep their labels in the layout.
@@ -68,41 +70,38 @@ corner a run.
 | Corner | step_min (MHz) | step_max (MHz) | f0 (GHz) | f128 (GHz) | f255 (GHz) |
 |---|---|---|---|---|---|
 | tt, nominal | 3.70 | 12.47 | 4.715 | 5.322 | 6.428 |
-| slow, nominal | 3.77 | 12.82 | 4.661 | 5.280 | 6.413 |
+| slow, nominal | 3.77 | 12.81 | 4.661 | 5.280 | 6.413 |
 | fast, nominal | 3.50 | 11.15 | 4.775 | 5.344 | 6.353 |
-| tt, 5 samples | 3.63 to 3.70 | 12.51 to 12.54 | 4.715 to 4.717 | 5.322 to 5.323 | 6.427 to 6.432 |
-| slow, 5 samples | 3.70 to 3.78 | 12.85 to 12.89 | 4.661 to 4.662 | 5.279 to 5.281 | 6.411 to 6.415 |
-| fast, 5 samples | 3.44 to 3.51 | 11.17 to 11.25 | 4.775 to 4.777 | 5.344 to 5.347 | 6.351 to 6.360 |
+| tt, 5 samples | 3.63 to 3.70 | 12.48 to 12.54 | 4.714 to 4.716 | 5.319 to 5.324 | 6.422 to 6.432 |
+| slow, 5 samples | 3.71 to 3.78 | 12.83 to 12.89 | 4.660 to 4.662 | 5.278 to 5.282 | 6.409 to 6.417 |
+| fast, 5 samples | 3.44 to 3.51 | 11.12 to 11.24 | 4.773 to 4.776 | 5.341 to 5.347 | 6.345 to 6.359 |
 
-The worst figures are 3.44 MHz (fast, sample 4) and 12.89 MHz (slow, sample 3). The smallest
-step is always at the bottom (codes 0 to 3) and the largest at the top (codes 251 to 254). The top
-step is largest at slow, not at fast, because slow carries the capacitor corner wcs, which makes
-the coupling MIM 8.8 pF against 7.2 pF at fast (bcs), and a larger series MIM passes more of each
-step to the tank.
+The worst figures are 3.436 MHz (fast, sample 4) and 12.892 MHz (slow, sample 3), as the run
+reported them. The smallest step is always at the bottom (codes 0 to 3) and the largest at the top
+(codes 251 to 254). The top step is largest at slow, not at fast, because slow carries the
+capacitor corner wcs, which makes the coupling MIM 8.8 pF against 7.2 pF at fast (bcs), and a
+larger series MIM passes more of each step to the tank.
 
 | Corner | Cfixed (fF) | Ccouple (fF) | Clines (fF) | Unit high / low (fF) |
 |---|---|---|---|---|
-| tt | 499 to 502 | 8004 to 8027 | 84 to 89 | 33.2 / 10.5 |
-| slow | 533 to 535 | 8803 to 8824 | 92 to 96 | 32.6 / 9.7 |
-| fast | 467 to 471 | 7205 to 7229 | 75 to 78 | 33.8 / 11.9 |
+| tt | 500 to 501 | 8014 to 8016 | 87 to 88 | 33.2 / 10.5 |
+| slow | 532 to 533 | 8816 to 8818 | 95 to 97 | 32.6 / 9.7 |
+| fast | 468 to 470 | 7217 to 7218 | 78 to 80 | 33.8 / 11.9 |
 
 Checks against the driven core, in MHz:
 
 | Run | Code 0 | Code 128 | Code 255 |
 |---|---|---|---|
-| tt, nominal | +0.92 | -1.38 | -2.44 |
-| slow, nominal | +0.77 | -1.08 | -2.17 |
+| tt, nominal | +0.91 | -1.39 | -2.42 |
+| slow, nominal | +0.86 | -1.11 | -2.47 |
 | fast, nominal | +1.31 | -2.40 | -3.28 |
-| tt, 5 samples | +0.09 to +2.66 | -0.81 to +0.91 | -8.38 to +0.37 |
-| slow, 5 samples | -0.23 to +1.76 | -1.48 to +0.57 | -5.55 to +1.25 |
-| fast, 5 samples | +0.49 to +4.69 | -3.27 to +2.56 | -14.16 to -0.67 |
+| tt, 5 samples | +0.48 to +1.09 | -2.07 to -0.94 | -3.03 to -0.98 |
+| slow, 5 samples | +0.42 to +1.05 | -1.80 to -0.60 | -3.12 to -1.00 |
+| fast, 5 samples | +0.89 to +1.48 | -3.05 to -2.05 | -3.83 to -1.97 |
 
-Under mismatch every copy of the core and every separate cell has its own draws. The fit divides
-the difference between the copies at codes 0 and 255 by the change of k (about 0.13), so a
-femtofarad of difference between the copies' banks moves Ccouple by several femtofarads, and the
-sampled checks spread by up to 14 MHz at code 255. This moves all codes together. The steps move
-far less, and the spread of step_max over the samples (0.7 % at most) includes it. The nominal
-runs show the method's own error, 3.3 MHz or less.
+The checks stay within 4 MHz at every corner, with and without mismatch. The driven core has its
+own draws, which are not those of the separate cells, and the sampled checks spread by about 2 MHz
+from that.
 
 The core bench, with the pair oscillating, reads 4.695 and 6.383 GHz for codes 0 and 255 at tt
 (`signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on these cells), and 4.638
@@ -114,11 +113,12 @@ The datasheet compares the two.
 
 ## Run time
 
-A sample takes 51 to 78 s of one CPU in the run above, against a budget of 90 s. The cells take
-8 to 10 s, the encoder 6 to 12 s, the decoders 16 to 32 s and the driven core 19 to 28 s, with
-slow the slowest corner. The machine was shared with other simulations, which spreads these
-figures. The fault check of that
-run took 978 s on two cores for 30 samples (15 clean, 15 with the fault).
+A sample took 46 to 63 s of one CPU in the clean pass of the run above and up to 68 s with the
+fault, against a budget of 90 s. The cells take 8 to 13 s, the encoder 6 to 12 s, the decoders 15
+to 31 s and the driven core 14 to 23 s, with slow the slowest corner. The machine was shared with
+other simulations, which spreads these figures. The fault check of that run took 907 s on two cores
+for 30 samples (15 clean, 15 with the fault), so the rows and the fault together cost about 30
+CPU-minutes in CI.
 
 ## Assumptions and limits
 
@@ -131,7 +131,7 @@ run took 978 s on two cores for 30 samples (15 clean, 15 with the fault).
   cell driven at 0.31 V and at 0.37 V gave step_min 3.70 and 3.69 MHz and step_max 12.55 and
   12.43 MHz, against 3.70 and 12.47 MHz at 0.35 V, so the steps move by under 1 %.
 - The cells are measured as separate instances of the cell subcircuits, so an extracted core
-  adds its parasitics only through the driven copies, that is through Cfixed, Ccouple and Clines.
+  adds its parasitics only through the driven core, that is through Cfixed, Ccouple and Clines.
   Parasitics that differ from cell to cell are not seen.
 - The DC pass holds VB at 0.2 V and the tank at 0.65 V, since only logic levels count there.
 - Both DC passes run with reltol 1e-3, because they need logic levels only.
@@ -142,7 +142,7 @@ run took 978 s on two cores for 30 samples (15 clean, 15 with the fault).
 `tests/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, so it
 switches with unit 11. Codes 44 to 47 then repeat the bank of codes 40 to 43. The run above caught
 it on step_min at every one of its 15 samples, with step_min from -13.16 to -12.06 MHz (from code
-43 to 44) and step_max from 20.3 to 22.2 MHz (from code 47 to 48).
+43 to 44) and step_max from 20.32 to 22.24 MHz (from code 47 to 48).
 
 ## Problems met
 
@@ -154,3 +154,8 @@ it on step_min at every one of its 15 samples, with step_min from -13.16 to -12.
   about 40 Newton iterations, and each iteration evaluated the whole bank. The encoder now runs
   alone, the core runs with its lines held at the encoder's levels, and both visit the codes in
   Gray order, so one input moves at a time. The two passes take about 26 s together.
+- The driven core first ran the three codes on three copies, each with its own draws. The fit
+  divides the difference between the copies at codes 0 and 255 by the change of k (about 0.13),
+  so the copies' bank mismatch reached Ccouple several times over, and the sampled checks spread
+  from -14.2 to +4.7 MHz (the steps moved by under 0.5 %). One copy now runs the three codes in
+  turn.
