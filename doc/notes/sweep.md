@@ -154,7 +154,7 @@ it on step_min at every one of its 15 samples, with step_min from -13.16 to -12.
   about 40 Newton iterations, and each iteration evaluated the whole bank. The encoder now runs
   alone, the core runs with its lines held at the encoder's levels, and both visit the codes in
   Gray order, so one input moves at a time. The two passes took 21 to 43 s together in the
-  run above, 26 s on a quiet machine.
+  run above.
 - The driven core first ran the three codes on three copies, each with its own draws. The fit
   divides the difference between the copies at codes 0 and 255 by the change of k (about 0.13),
   so the copies' bank mismatch reached Ccouple several times over, and the sampled checks spread
