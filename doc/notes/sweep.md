@@ -111,6 +111,28 @@ step, which reads the tank 0.7 to 1.0 % low. The design review of the first cut 
 recorded 4.730 and 6.438 GHz for the macro at tt with a 1 ps step, within 0.3 % of the sweep.
 The datasheet compares the two.
 
+## Crossings
+
+The crossings of process, capacitor corner, supply and temperature ran once each, without
+mismatch, from a development configuration that holds this bench and the corners below
+(`signoff sim CONFIG sweep --corner C`).
+
+| Process, capacitors, supply, temperature | step_min (MHz) | step_max (MHz) | f0 (GHz) | f255 (GHz) |
+|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 3.86 | 14.14 | 4.833 | 6.695 |
+| ss, bcs, 1.32 V, 85 C | 3.70 | 12.29 | 4.864 | 6.567 |
+| ff, bcs, 1.08 V, 85 C | 3.64 | 12.34 | 4.780 | 6.471 |
+| ff, wcs, 1.08 V, -40 C | 3.67 | 12.60 | 4.571 | 6.285 |
+| ff, wcs, 1.32 V, 85 C | 3.38 | 9.89 | 4.606 | 6.069 |
+
+Every crossing meets both rows. The top step at ss with bcs capacitors, 1.08 V and -40 C is
+14.14 MHz, above the 13 MHz that the frequency plan keeps to and 0.86 MHz under the limit. The bcs
+corner shrinks every MIM by 10 %, so the band moves up (code 255 at 6.69 GHz) and the steps grow
+as f^3, more than the smaller coupling MIM takes back. Mismatch added at most 0.07 MHz to the top
+step at the three corners. The extracted core will add capacitance and lower the top of the band,
+which lowers this step too. Code 255 at ff with wcs capacitors, 1.32 V and 85 C reads 6.069 GHz
+here, which the oscillating core would read about 0.3 % lower (see the comparison above).
+
 ## Run time
 
 A sample took 46 to 63 s of one CPU in the clean pass of the run above and up to 68 s with the
@@ -135,7 +157,6 @@ CPU-minutes in CI.
   Parasitics that differ from cell to cell are not seen.
 - The DC pass holds VB at 0.2 V and the tank at 0.65 V, since only logic levels count there.
 - Both DC passes run with reltol 1e-3, because they need logic levels only.
-- The crossings of process, capacitor corner, supply and temperature were not run.
 
 ## Planted fault
 
