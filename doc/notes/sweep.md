@@ -128,8 +128,9 @@ mismatch, from a development configuration that holds this bench and the corners
 Every crossing meets both rows. The top step at ss with bcs capacitors, 1.08 V and -40 C is
 14.14 MHz, above the 13 MHz that the frequency plan keeps to and 0.86 MHz under the limit. The bcs
 corner shrinks every MIM by 10 %, so the band moves up (code 255 at 6.69 GHz) and the steps grow
-as f^3, more than the smaller coupling MIM takes back. Mismatch added at most 0.09 MHz to the top
-step at the three corners. The extracted core will add capacitance and lower the top of the band,
+as f^3, more than the smaller coupling MIM takes back. With 5 mismatch samples at that crossing
+(`--samples 5`, same configuration) the top step read 14.16 to 14.22 MHz and the smallest step
+3.80 to 3.87 MHz. The extracted core will add capacitance and lower the top of the band,
 which lowers this step too. Code 255 at ff with wcs capacitors, 1.32 V and 85 C reads 6.069 GHz
 here. The oscillating core reads up to 0.3 % lower than the sweep with a 1 ps step (see the
 comparison above), about 6.05 GHz, which still clears the plan's 6.03 GHz at that crossing.
