@@ -108,3 +108,12 @@ of the swing itself and by the charge of the control nodes, which arrive within 
 step, faster than the loop or any feed. The next step would be control nodes that move slowly
 (a weaker local decoder against the control node's decoupling, about 10 ns), which spreads both
 over the loop's response, at the cost of a slower code step.
+
+## The lift of VB taken back
+
+The core bench at the crossing of fast transistors with slow passives (ff, wcs, 1.32 V, 85 C,
+`make crossings`) read code 255 at 5.888 GHz with the lift, 0.65 % above the coverage limit and
+short of the plan's 6.03 GHz at that crossing, before any extraction. Coverage comes first, and
+the stress row is missed with or without the lift (1.505 to 1.55 V with it, 1.62 to 1.64 V
+without), so `vb_buf` is back at VB = VDD - Vsg - Vgs. The row stays open with its three
+attempts: the bias-free limiter (kept), the raised VB of revision D, and this lift.
