@@ -156,3 +156,78 @@ S2. Where the covering test is not built yet, the row says so and the item stand
        255) now peaks at 1.48 V. Power-up at code 0 (1.52 V at fast) and the varactors just after
        a step to code 255 (1.64 V) still exceed the rating, so the row is open.
      - Core bench ``stress_v`` from t = 0, held to 1.5 V by the project's row ``stress``.
+
+Review of the first cut
+-----------------------
+
+A second review read the landed netlists, benches and notes and reran the project's own benches.
+Its cases and the ones that the repairs and the crossing runs turned up are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - The amplitude loop settled in 32.5 ns at slow after the step from code 255 to 0, because
+       the NMOS-input OTA had no headroom at -40 C and 1.08 V. The PMOS-input OTA that met it had
+       been taken back when the test path stopped at its smaller swing.
+     - Locked row missed
+     - PMOS-input OTA back once the test path divides from 0.25 V a side. Settling 9.5, 7.0 and
+       5.6 ns at slow, tt and fast from code 255 (schematic).
+     - ``amp_loop_stability`` at every corner, steps both ways.
+   * - V3
+     - Frequency figures read 0.7 to 1.0 % low at the core bench's 5 ps maximum step, so coverage
+       at code 0 read optimistic and model agreement could not be judged.
+     - Model agreement unjudgeable
+     - A PWL with a corner every 4 ps in each frequency window forces a step of about 1 ps there
+       only. At tt the bench reads 0.044 % (code 0) and 0.052 % (code 255) below a 1 ps-corner
+       reference, against 0.74 and 1.04 % at 5 ps. The testmode bench no longer prints a
+       frequency.
+     - ``make converge``, figures in ``doc/notes/core-frequency-step.md``.
+   * - V4
+     - After a step from code 0 to 255 the cells still at high capacitance see VDD - BP up to
+       1.64 V: BP's mean falls 0.16 V as the control nodes fall and the swing jumps by
+       f255/f0. The pair's drain overshot to 1.52 V at fast power-up.
+     - Reliability
+     - Three attempts, none enough: the bias-free limiter (kept), a VB raised 0.18 V (coverage at
+       fast), and VB lifted 0.1 V with 330 ohm feeds (1.505 to 1.55 V, but code 255 fell to
+       5.888 GHz at the ff/wcs crossing). Open, with its best figure.
+     - Project row ``stress``; attempts in ``doc/notes/core-stress.md``.
+   * - V5
+     - gm_bias reached 90 % in 9.1 to 9.4 ns at slow against 10 ns, because its start-up device
+       ran from PB into NB and lost its gate drive as NB rose at -40 C.
+     - Locked row at risk
+     - The start-up device pulls PB to VSS. 1.48 ns alone and 1.9 ns in the core at slow, 1.6 ns
+       at worst over the crossings.
+     - ``bias_startup``, ``bias_alone``; planted fault ``gm_bias_no_startup``.
+   * - V6
+     - ``benches/cv_unit.sp`` repeated one measuring block 28 times by hand.
+     - Maintenance
+     - One measuring subcircuit and two case subcircuits, one instance line a case. The figures
+       agree with the old deck within 0.7 %.
+     - ``cv_unit`` bench.
+   * - X1
+     - At the crossings the regulated swing was 0.68 V at ss, -40 C, 1.08 V and 0.87 V at
+       1.32 V. The set-point mirror fed CT + Vset, about 1.1 V at slow, and had no headroom.
+     - Start-up and coverage at risk
+     - Vset added on the reference follower's source, so the mirror keeps about 0.5 V. 0.72 to
+       0.84 V over the three corners under mismatch.
+     - Project row ``setpoint`` (5 samples a corner); ``make crossings``.
+   * - X2
+     - gm_bias's current rises 15 % from 1.08 to 1.32 V, so the set point follows the supply: 0.69
+       to 0.94 V over the crossings under mismatch, and 0.65 V at ss with bcs passives.
+     - Quality
+     - None yet. Wider or longer PMOS mirrors did not help; the NMOS side of the beta multiplier
+       is the candidate.
+     - Listed in ``signoff/pending``; ``make crossings``.
+   * - X3
+     - At the crossing of ff transistors with wcs passives, 1.32 V and 85 C, code 255 reads
+       5.888 GHz with VB lifted (plan: at least 6.03 GHz), and the swing there is 1.04 V.
+     - Coverage at risk
+     - VB lift taken back.
+     - ``make crossings``, core at ff_wcs.
