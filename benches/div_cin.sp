@@ -29,11 +29,11 @@ Vmeter_n n_meter n 0
 * test path
 Xbias vdd 0 ibias test_en nb bias
 Xcml vdd 0 p n test_en nb qp qn cml_div2
-Xconv vdd 0 qp qn test_en nb clk1 cml2cmos
+Xcml2 vdd 0 qp qn nb q4p q4n cml_div2_second
+Xconv vdd 0 q4p q4n test_en nb clk1 cml2cmos
 Xtspc1 vdd 0 clk1 test_en clk2 tspc_div2
 Xtspc2 vdd 0 clk2 test_en clk3 tspc_div2
-Xtspc3 vdd 0 clk3 test_en clk4 tspc_div2
-Xbuf vdd 0 clk4 test_en divclk test_buf
+Xbuf vdd 0 clk3 test_en divclk test_buf
 Xwire divclk 0 cparasitic c=20f
 
 .tran {1/(40*fin)} {tstop} uic

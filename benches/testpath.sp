@@ -32,11 +32,11 @@ Rinn srcn n {rsource}
 * test path
 Xbias vdd_cml 0 ibias test_en nb bias
 Xcml vdd_cml 0 p n test_en nb qp qn cml_div2
-Xconv vdd_cml 0 qp qn test_en nb clk1 cml2cmos
+Xcml2 vdd_cml 0 qp qn nb q4p q4n cml_div2_second
+Xconv vdd_cml 0 q4p q4n test_en nb clk1 cml2cmos
 Xtspc1 vdd_cmos 0 clk1 test_en clk2 tspc_div2
 Xtspc2 vdd_cmos 0 clk2 test_en clk3 tspc_div2
-Xtspc3 vdd_cmos 0 clk3 test_en clk4 tspc_div2
-Xbuf vdd_cmos 0 clk4 test_en divclk test_buf
+Xbuf vdd_cmos 0 clk3 test_en divclk test_buf
 
 * DIVCLK wire to the counter, about 20 fF, and the counter's clock pin
 Xwire divclk 0 cparasitic c=20f

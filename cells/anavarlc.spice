@@ -20,9 +20,9 @@ Xvb VB NB VDD VSS vb_buf
 * test path
 Xbias VDD VSS IBIAS TEST_EN TB bias
 Xcml VDD VSS OUTP OUTN TEST_EN TB QP QN cml_div2
-Xconv VDD VSS QP QN TEST_EN TB Q2 cml2cmos
-Xtspc1 VDD VSS Q2 TEST_EN Q4 tspc_div2
-Xtspc2 VDD VSS Q4 TEST_EN Q8 tspc_div2
-Xtspc3 VDD VSS Q8 TEST_EN Q16 tspc_div2
+Xcml2 VDD VSS QP QN TB Q4P Q4N cml_div2_second
+Xconv VDD VSS Q4P Q4N TEST_EN TB Q4 cml2cmos
+Xtspc1 VDD VSS Q4 TEST_EN Q8 tspc_div2
+Xtspc2 VDD VSS Q8 TEST_EN Q16 tspc_div2
 Xbuf VDD VSS Q16 TEST_EN DIVCLK test_buf
 .ends anavarlc

@@ -6,16 +6,16 @@
 XMPE ENB TEST_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMNE ENB TEST_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* tail, 6 times the bias diode (about 300 uA at tt)
-XMT T NB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* tail, 3 times the bias diode (about 150 uA at tt)
+XMT T NB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 
 * input pair and mirror load
-* The divider's outputs sit near 0.73 V at slow, so the pair is wide for a low Vgs and the
-* mirror wide for a small drop, to leave the tail some headroom.
-XMA1 XD INP T VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XMA2 XO INN T VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XMP1 XD XD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMP2 XO XD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* The pair is small because it loads the second divider. With 6 um the divider's swing fell to
+* 0.17 V at 1.75 GHz and the chain stopped at 7.2 GHz at slow; with 3 um it runs to 8.1 GHz.
+XMA1 XD INP T VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XMA2 XO INN T VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XMP1 XD XD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XMP2 XO XD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
 * XO would float with the tail off, so it is held high, which also holds OUT low
 XMZ XO TEST_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u

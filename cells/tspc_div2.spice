@@ -2,8 +2,8 @@
 
 .subckt tspc_div2 VDD VSS CLK TEST_EN OUT
 
-* Sizes are set by the first stage, which must toggle at 3.72 GHz at slow (1.2 x 3.1 GHz).
-* With 1 um devices it failed at 4.2 GHz at slow; these divide to 4.2 GHz there.
+* The first stage sees at most 1.75 GHz (7.0 GHz / 4) and must toggle at 2.1 GHz. Clocked
+* through the converter's inverters, these sizes divide to 5 GHz at slow, tt and fast.
 
 * first stage, input from QB
 XMP1 A QB VDD VDD sg13_lv_pmos w=1.5u l=0.13u

@@ -25,3 +25,8 @@ development deck, schematic). An AC-coupled pair with its gates biased at 0.78 o
 meant to free the tail's headroom, did not divide at 7.0 GHz at slow either. A faster converter, for
 example two mirror amplifiers on opposite phases driving a cross-coupled output, needs more
 current than the 1.2 mA budget leaves.
+
+## Later
+
+The converter now follows a second CML divider and runs at no more than 1.75 GHz, so the cases
+above no longer apply (testpath-slow-hole.md). Its tail is 3 times the diode and its pair 3 um.

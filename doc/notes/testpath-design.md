@@ -1,9 +1,15 @@
 # Test path
 
 The test path divides the tank by 16 for the counter. A CML master-slave divider by 2 takes the
-tank nodes P and N through small MIM capacitors, a converter turns its output into a CMOS clock,
-three TSPC dividers by 2 follow, and a gated buffer drives DIVCLK. Everything is biased from the
-host's IBIAS and is switched off by TEST_EN = 0.
+tank nodes P and N through small MIM capacitors, and a second, lighter CML divider by 2 follows
+it. A converter turns the second divider's output into a CMOS clock, two TSPC dividers by 2
+follow, and a gated buffer drives DIVCLK. Everything is biased from the host's IBIAS and is
+switched off by TEST_EN = 0.
+
+The second CML divider replaced the first TSPC stage of the first cut, which stopped near 6.4 to
+7.0 GHz at slow (see testpath-slow-hole.md). With it the converter runs at no more than 1.75 GHz
+and the first TSPC stage at no more than 1.75 GHz as well, so the CMOS part of the chain has a
+large margin at every corner.
 
 ## Blocks
 
@@ -11,24 +17,33 @@ host's IBIAS and is switched off by TEST_EN = 0.
 |---|---|---|
 | `bias` | VDD VSS IBIAS TEST_EN NB | IBIAS into a 1 um diode NMOS, whose gate NB is the mirror gate. TEST_EN = 0 opens the gate-drain transmission gate and clamps NB to VSS |
 | `cml_div2` | VDD VSS P N TEST_EN NB QP QN | CML divider by 2 with rppd loads. P and N reach the clock devices through 20 fF MIMs; the clock gates are biased from NB through 20 kohm |
+| `cml_div2_second` | VDD VSS CKP CKN NB QP QN | CML divider by 2 of the same kind at a quarter of the current, clocked by the first divider through 10 fF MIMs; the clock gates are biased from NB through 40 kohm. It is off while NB is clamped |
 | `cml2cmos` | VDD VSS INP INN TEST_EN NB OUT | NMOS pair with a PMOS mirror, tail mirrored from NB, then three inverters. OUT is low while TEST_EN = 0 |
 | `tspc_div2` | VDD VSS CLK TEST_EN OUT | TSPC divider by 2 (QB fed back to D) with an output inverter. TEST_EN = 0 holds QB high |
 | `test_buf` | VDD VSS IN TEST_EN DIVCLK | NAND2 of IN and TEST_EN and an inverter, so DIVCLK is low while TEST_EN = 0 |
 
 No other leaf cell is used. Each block makes its own TEST_EN complement with a small inverter.
 
-The blocks join as follows. NB runs from `bias` to `cml_div2` and `cml2cmos`, which are the only
-two users of the mirror.
+The blocks join as follows. NB runs from `bias` to both CML dividers and `cml2cmos`, which are the
+only users of the mirror.
 
 ```
 Xbias  VDD VSS IBIAS TEST_EN NB bias
 Xcml   VDD VSS P N TEST_EN NB QP QN cml_div2
-Xconv  VDD VSS QP QN TEST_EN NB CLK1 cml2cmos
+Xcml2  VDD VSS QP QN NB Q4P Q4N cml_div2_second
+Xconv  VDD VSS Q4P Q4N TEST_EN NB CLK1 cml2cmos
 Xtspc1 VDD VSS CLK1 TEST_EN CLK2 tspc_div2
 Xtspc2 VDD VSS CLK2 TEST_EN CLK3 tspc_div2
-Xtspc3 VDD VSS CLK3 TEST_EN CLK4 tspc_div2
-Xbuf   VDD VSS CLK4 TEST_EN DIVCLK test_buf
+Xbuf   VDD VSS CLK3 TEST_EN DIVCLK test_buf
 ```
+
+| Stage | Input at 4.4 GHz | Input at 7.0 GHz |
+|---|---|---|
+| `cml_div2` | 4.4 GHz | 7.0 GHz |
+| `cml_div2_second` | 2.2 GHz | 3.5 GHz |
+| `cml2cmos`, first `tspc_div2` | 1.1 GHz | 1.75 GHz |
+| second `tspc_div2` | 0.55 GHz | 0.875 GHz |
+| `test_buf` | 275 MHz | 437.5 MHz |
 
 In the macro P and N are OUTP and OUTN. DIVCLK carries the counter's clock pin and its wire, about
 20 fF, which the benches model with the kit's `cparasitic` and one gate of 0.74/1.12 um.
@@ -49,12 +64,29 @@ with source and drain on the TEST_EN complement. They are inverted while the div
 depleted while it runs, which makes up for the gate capacitance that the clock devices lose when
 they are off (see testpath-mode-pull.md).
 
+## Second CML divider
+
+The second divider is a copy of the first in kind, scaled to its input. Its clock devices are
+1 um copies of the diode (about 50 uA each at tt), clocked from QP and QN through 10 fF MIMs and
+biased from NB through 40 kohm rhigh resistors. The loads are 4.8 kohm and the latch pairs 2 um.
+A first try with a tail and a clock pair DC-coupled to QP and QN failed at slow at every
+frequency. QP and QN sit near 0.75 V there, which left the tail node at 0.15 V and the latch
+with 30 mV of swing.
+
+The divider needs no header. While TEST_EN = 0 the clamped NB holds its clock devices off, so
+every output sits at VDD through its load and nothing draws current. A 0.15 um copy of the diode
+on MN makes it leave that balanced state in one phase as soon as NB rises, as in the first
+divider.
+
 ## Converter, TSPC and buffer
 
-The converter is a mirror-load differential amplifier on the divider's outputs, with a tail
-6 times the diode, followed by a chain of inverters with a fanout of about 2 into the first
-TSPC's 7 um of clock gates. While TEST_EN = 0 the tail is off and XO is held high, so OUT rests
-low. The TSPC stages use 1.5 to 2 um devices so that the first stage reaches 4.2 GHz at slow.
+The converter is a mirror-load differential amplifier on the second divider's outputs, with a
+tail 3 times the diode, followed by a chain of inverters with a fanout of about 2 into the first
+TSPC's 7 um of clock gates. Its pair is 3 um because it loads the second divider. While
+TEST_EN = 0 the tail is off and XO is held high, so OUT rests low. The TSPC stages use 1.5 to
+2 um devices. Clocked through the converter's inverters by a chirped clock, two stages divide
+correctly up to 5 GHz at slow, tt and fast (development deck, schematic), against the 2.1 GHz
+(1.2 times 1.75 GHz) that the first stage must reach.
 While TEST_EN = 0 every clock is low and a PMOS holds QB high, so X is driven low, Y is driven
 high and no node floats (see the design review, R12). When TEST_EN rises every stage starts from
 that state.
