@@ -17,7 +17,7 @@ large margin at every corner.
 |---|---|---|
 | `bias` | VDD VSS IBIAS TEST_EN NB | IBIAS into a 1 um diode NMOS, whose gate NB is the mirror gate. TEST_EN = 0 opens the gate-drain transmission gate and clamps NB to VSS |
 | `cml_div2` | VDD VSS P N TEST_EN NB QP QN | CML divider by 2 with rppd loads. P and N reach the clock devices through 20 fF MIMs; the clock gates are biased from NB through 20 kohm |
-| `cml_div2_second` | VDD VSS CKP CKN NB QP QN | CML divider by 2 of the same kind at a quarter of the current, clocked by the first divider through 10 fF MIMs; the clock gates are biased from NB through 40 kohm. It is off while NB is clamped |
+| `cml_div2_second` | VDD VSS CKP CKN NB QP QN | CML divider by 2 of the same kind at about a quarter of the current, clocked by the first divider through 10 fF MIMs; the clock gates are biased from NB through 40 kohm. It is off while NB is clamped |
 | `cml2cmos` | VDD VSS INP INN TEST_EN NB OUT | NMOS pair with a PMOS mirror, tail mirrored from NB, then three inverters. OUT is low while TEST_EN = 0 |
 | `tspc_div2` | VDD VSS CLK TEST_EN OUT | TSPC divider by 2 (QB fed back to D) with an output inverter. TEST_EN = 0 holds QB high |
 | `test_buf` | VDD VSS IN TEST_EN DIVCLK | NAND2 of IN and TEST_EN and an inverter, so DIVCLK is low while TEST_EN = 0 |
@@ -87,6 +87,7 @@ TEST_EN = 0 the tail is off and XO is held high, so OUT rests low. The TSPC stag
 2 um devices. Clocked through the converter's inverters by a chirped clock, two stages divide
 correctly up to 5 GHz at slow, tt and fast (development deck, schematic), against the 2.1 GHz
 (1.2 times 1.75 GHz) that the first stage must reach.
+
 While TEST_EN = 0 every clock is low and a PMOS holds QB high, so X is driven low, Y is driven
 high and no node floats (see the design review, R12). When TEST_EN rises every stage starts from
 that state.
@@ -98,60 +99,70 @@ that state.
 | `benches/testpath.sp` | Tank-like drive, a sinusoid of `amp` (250 mV) per side through 150 ohm at 0.7 V common mode and `fin` (5.5 GHz), supply ramp, TEST_EN rising at 3 ns. The post `meas/testpath_post.py` counts DIVCLK over 512 input cycles from 15 ns | `ratio`, `fdiv_mhz`, `divclk_edges`, `t_divclk_ns` (first DIVCLK edge after TEST_EN), `vin_se_mv`, `i_cml_ma` (bias, divider and converter), `i_cmos_ma` (TSPC chain and buffer), `i_ibias_ua` |
 | `benches/testpath_idle.sp` | The same path, TEST_EN high from 3 to 40 ns and then low for 2 us, tank swinging 400 mV per side | `i_off_ua` (VDD plus the IBIAS pin over the last 100 ns), `i_on_ma` |
 | `benches/div_cin.sp` | 400 mV per side at 5.5 GHz through 150 ohm, 50 input cycles with TEST_EN low and 50 with it high. The capacitance is the quadrature part of the fundamental of the pin current over the pin voltage | `cin_on_ff`, `cin_off_ff`, `cin_diff_ff` and each side's values |
+| `benches/testpath_sweep.sp` | The same drive with its phase from a B source: 4.3 GHz until 15 ns, a linear chirp to 7.1 GHz over 200 ns, then 7.1 GHz. The post (`meas/testpath_post.py --sweep`) counts the input's own zero crossings in each DIVCLK period while the input is between 4.4 and 7.0 GHz, and a gap of more than 16 cycles from the window's start to the first edge, or from the last edge to its end, counts as well. It fails on a cut or missing waveform and when the input at the window's ends is more than 1 % off 4.4 or 7.0 GHz | `sweep_dev_cycles` (worst input cycles in a period less 16), `sweep_wrong_periods` (periods off by more than half a cycle), `sweep_periods`, `sweep_fin_start_ghz`, `sweep_fin_stop_ghz`, `sweep_vin_se_mv` |
 
 On a plain 10 fF capacitor in place of the divider, `div_cin.sp` reads 10.08 fF on both sides.
 
 The host's IBIAS source in the benches gives the corner's `ibias` until the pin comes within
 about 0.15 V of VDD, so the pin rises there and the source stops when the diode is cut. A stopped
 divider reads as `ratio = 0`. A run of `testpath.sp` takes about 35 s at 4.4 GHz, `div_cin.sp`
-about 15 s and `testpath_idle.sp` about 4.5 min, each on one thread.
+about 15 s, `testpath_sweep.sp` about 80 s and `testpath_idle.sp` about 4.5 min, each on one
+thread.
+
+The chirp changes the input by about 40 MHz from one DIVCLK period to the next, so about 65
+periods cover the range. A divider that keeps a fixed latency reads a few hundredths of a
+cycle long, because each period closes on an input that is slightly faster than the one it
+counted. A wrong count moves the figure by a whole cycle or more.
 
 ## Results
 
-Schematic runs with `signoff sim` on a development configuration that lists the five cells and
-these benches. The corners are those of the specification (tt 1.2 V 27 C, slow ss 1.08 V -40 C,
-fast ff 1.32 V 85 C), 250 mV per side unless noted.
+Schematic runs with `signoff sim signoff/anavarlc.toml BENCH --corner CORNER` at the
+specification's corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff 1.32 V 85 C), with the
+chain of two CML dividers and two TSPC stages, 250 mV per side unless noted.
 
 | Bench | Corner | fin | ratio | i_cml_ma | i_cmos_ma | t_divclk_ns |
 |---|---|---|---|---|---|---|
-| testpath | tt | 4.4 GHz | 16 | 1.07 | 0.14 | 1.49 |
-| testpath | tt | 5.5 GHz | 16 | 1.11 | 0.18 | 1.49 |
-| testpath | tt | 7.0 GHz | 16 | 1.14 | 0.22 | 1.49 |
-| testpath | slow | 4.4 GHz | 16 | 0.78 | 0.13 | 2.21 |
-| testpath | slow | 7.0 GHz | 16 | 0.79 | 0.19 | 2.21 |
-| testpath | fast | 4.4 GHz | 16 | 1.37 | 0.16 | 2.30 |
-| testpath | fast | 7.0 GHz | 16 | 1.47 | 0.26 | 2.78 |
-| testpath | fast at 1.08 V | 4.4 GHz | 16 | 1.12 | 0.13 | 1.41 |
-| testpath | fast at 1.08 V | 7.0 GHz | 16 | 1.18 | 0.20 | 1.41 |
-| testpath | fast, 200 mV | 4.4 GHz | 16 | 1.35 | 0.16 | 2.72 |
-| testpath | slow, 200 mV | 7.0 GHz | 0 (fails) | 0.73 | 0.00 | |
-| testpath | slow at 85 C | 7.0 GHz | 0 (fails) | 0.71 | 0.00 | |
+| testpath | tt | 4.4 GHz | 16 | 1.13 | 0.07 | 4.71 |
+| testpath | tt | 7.0 GHz | 16 | 1.14 | 0.11 | 5.08 |
+| testpath | slow | 4.4 GHz | 16 | 0.82 | 0.06 | 6.79 |
+| testpath | slow | 7.0 GHz | 16 | 0.81 | 0.10 | 4.61 |
+| testpath | fast | 4.4 GHz | 16 | 1.43 | 0.08 | 3.02 |
+| testpath | fast | 7.0 GHz | 16 | 1.46 | 0.12 | 3.54 |
 
-The budgets at tt are met: 1.14 mA for the divider and converter at 7.0 GHz (budget 1.2 mA) and
-0.22 mA for the TSPC chain and buffer (budget 0.4 mA). IBIAS is 50 uA. Note that the divider and
-converter have only 5 % of margin at 7.0 GHz and tt.
+The cases that stopped the first cut at slow (6.37, 6.6 and 7.0 GHz, each with 220, 250, 300,
+360 and 400 mV per side) all read ratio 16. The budgets at tt are met: 1.14 mA for the bias, both
+CML dividers and the converter at 7.0 GHz (budget 1.2 mA) and 0.11 mA for the TSPC chain and
+buffer (budget 0.4 mA). IBIAS is 50 uA. The first DIVCLK edge comes 3 to 7 ns after TEST_EN
+rises, later than with one CML divider, because the second divider's clock bias settles through
+40 kohm.
+
+The divider_sweep row runs `testpath_sweep.sp` with 5 fixed-seed mismatch samples at each corner
+and each swing. No period was wrong in any of the 30 runs.
+
+| Corner | 0.25 V a side | 0.55 V a side |
+|---|---|---|
+| tt | 0.027 to 0.028 | 0.026 to 0.028 |
+| slow | 0.038 to 0.040 | 0.038 to 0.040 |
+| fast | 0.022 to 0.023 | 0.021 to 0.022 |
+
+The figures are the worst input cycles in a period less 16 over the samples (row limit 0.5).
+Taken on to 8.4 GHz without mismatch at 250 mV per side, DIVCLK is right up to 8.1 GHz at slow
+and over the whole sweep at fast (development configuration). The crossings are in
+testpath-crossings.md.
 
 | Bench | Corner | Figures |
 |---|---|---|
-| testpath_idle | fast | i_off_ua 0.19, i_on_ma 1.68 |
-| testpath_idle | tt | i_off_ua 0.004, i_on_ma 1.33 |
-| div_cin | tt | cin_on_ff 8.60, cin_off_ff 8.71, cin_diff_ff -0.11 |
-| div_cin | slow | cin_on_ff 8.98, cin_off_ff 8.96, cin_diff_ff 0.03 |
-| div_cin | fast | cin_on_ff 8.19, cin_off_ff 8.42, cin_diff_ff -0.23 |
-
-The TSPC stage alone, clocked through a 2/1 um inverter with 30 ps edges and loaded by two more
-stages, divides at 4.2 GHz at tt, slow and fast (development deck, not part of the project).
+| testpath_idle | fast | i_off_ua 0.18, i_on_ma 1.64 |
+| div_cin | tt | cin_on_ff 8.52, cin_off_ff 8.72, cin_diff_ff -0.20 |
+| div_cin | slow | cin_on_ff 8.94, cin_off_ff 8.96, cin_diff_ff -0.02 |
+| div_cin | fast | cin_on_ff 8.14, cin_off_ff 8.42, cin_diff_ff -0.29 |
 
 ## Limits and open items
 
-- At slow the chain divides at 7.0 GHz only at -40 C with 250 mV. At 85 C it divides at 6.2 and
-  6.6 GHz and fails at 7.0 GHz (development deck with the same cells). In the failing runs the
-  divider's outputs still toggle at 3.5 GHz, so the converter is the limit: its output is a slow
-  triangle at 3.5 GHz and the inverters after it lose the pulse. The tank's
-  highest frequency at slow is about 6.2 GHz, so the margin there is about 6 %, short of the
-  1.2 times that the TSPC stages have.
 - The MIM's bottom-plate capacitance is not in the kit's model. The bottom plate is placed on
-  the gate side so that it loads the clock gate rather than the tank, and it will lower the
-  coupling by a few percent once extracted.
-- The benches were run once per corner as listed. No mismatch run was made, and the
-  start device's 20 mV was not compared with the divider's offset under mismatch.
+  the gate side so that it loads the clock gate rather than the tank (in the second divider, the
+  first divider's output), and it will lower the coupling by a few percent once extracted.
+- The mismatch runs cover the sweep only. The idle current and the input capacitance were run
+  once per corner without mismatch.
+- Nothing here is extracted. The second divider's 4.8 kohm loads set its speed, so its wiring
+  will matter once it is drawn.
