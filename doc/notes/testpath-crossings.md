@@ -13,12 +13,11 @@ schematic, without mismatch, with the chain of two CML dividers and two TSPC sta
 | ff_hot_low | ff | 1.08 V | 85 C | bcs | 60 uA | 0.028 | 0.027 |
 | ss_bcs | ss | 1.08 V | -40 C | bcs | 40 uA | 0.039 | 0.038 |
 | ff_wcs | ff | 1.32 V | 85 C | wcs | 60 uA | 0.023 | 0.022 |
+| ss_hot_low | ss | 1.08 V | 85 C | wcs | 40 uA | 0.040 | 0.039 |
 
 No period was wrong at any crossing, and every run saw 65 or 66 whole periods. The slow corner
 itself (ss, 1.08 V, -40 C, wcs) is one of the row's corners and reads 0.040 at worst over five
-mismatch samples. The eight runs took 5.4 minutes on two cores, about 80 s of CPU each.
+mismatch samples. The first eight runs took 5.4 minutes on two cores, about 80 s of CPU each.
 
-The first cut stopped at 85 C and 1.08 V at slow between 6.6 and 7.0 GHz
-(testpath-converter-slow.md). The same case is not among the crossings above, because ss is
-paired with -40 C there. The closest crossing, ff at 1.08 V and 85 C, has a margin like the
-others.
+The last line, ss at 1.08 V and 85 C, is not one of the specification's crossings. It was added
+because the first cut stopped there between 6.6 and 7.0 GHz (testpath-converter-slow.md).

@@ -157,6 +157,19 @@ testpath-crossings.md.
 | div_cin | slow | cin_on_ff 8.94, cin_off_ff 8.96, cin_diff_ff -0.02 |
 | div_cin | fast | cin_on_ff 8.14, cin_off_ff 8.42, cin_diff_ff -0.29 |
 
+The whole macro with the new chain, in the testmode bench (`signoff sim signoff/anavarlc.toml
+testmode --corner CORNER --at code=...`, schematic, the core's NMOS-input OTA), counts within one
+count at both ends of the code range at every corner.
+
+| Corner | Code | f_ghz | count | count_err | p_mw |
+|---|---|---|---|---|---|
+| tt | 0 | 4.695 | 23 | -0.48 | 8.89 |
+| tt | 255 | 6.366 | 31 | -0.83 | 6.96 |
+| slow | 0 | 4.638 | 24 | 0.81 | 5.88 |
+| slow | 255 | 6.354 | 32 | 0.23 | 4.79 |
+| fast | 0 | 4.748 | 23 | -0.74 | 12.61 |
+| fast | 255 | 6.264 | 32 | 0.68 | 10.68 |
+
 ## Limits and open items
 
 - The MIM's bottom-plate capacitance is not in the kit's model. The bottom plate is placed on
