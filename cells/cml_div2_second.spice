@@ -12,7 +12,8 @@ XRP GP NB VSS rhigh w=0.5u l=15u
 XRN GN NB VSS rhigh w=0.5u l=15u
 
 * loads, about 4.8 kohm
-* About 0.25 V a side at the clock devices' 50 uA; the hold pair's gain stays above 1 at slow.
+* Shorter loads lose more swing than they gain in speed: with 3.7 kohm the chain divided at slow
+* only up to 7.4 GHz, with these up to 8.1 GHz.
 XRMP VDD MP VSS rppd w=0.5u l=9u
 XRMN VDD MN VSS rppd w=0.5u l=9u
 XRSP VDD QP VSS rppd w=0.5u l=9u
