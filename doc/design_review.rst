@@ -172,6 +172,16 @@ Its cases and the ones that the repairs and the crossing runs turned up are kept
      - Severity
      - Fix
      - Covered by
+   * - V1
+     - The test path stopped at slow between 6.33 and 6.93 GHz while the row sampled only 4.4 and
+       7.0 GHz. The converter's output was high for 32.5 % of its 303 ps period at 6.6 GHz, and
+       the first TSPC stage, which works while its clock is high, brought QB only to 0.72 V.
+     - Blocks the main row under mismatch and extraction
+     - A second CML divide-by-2 ahead of the converter and two TSPC stages, so the converter runs
+       at no more than 1.75 GHz. The chain divides by 16 up to 8.1 GHz at slow.
+     - Project row ``divider_sweep``: an input chirped from 4.4 to 7.0 GHz at 0.25 and 0.55 V a
+       side, 5 mismatch samples at every corner; test-path crossings in
+       ``doc/notes/testpath-crossings.md``.
    * - V2
      - The amplitude loop settled in 32.5 ns at slow after the step from code 255 to 0, because
        the NMOS-input OTA had no headroom at -40 C and 1.08 V. The PMOS-input OTA that met it had

@@ -6,7 +6,7 @@ cross-coupled NMOS pair fed from a PMOS source at the centre tap. An amplitude l
 near 0.8 V differential, so the switched PMOS varactor bank keeps a large on/off ratio. The six
 code MSBs switch an 8 by 8 array of unit cells in serpentine order through row and column
 thermometer lines and a local decoder in every cell, and the two LSBs switch a half and a quarter
-cell. The codes must cover 5.15 to 5.85 GHz at every corner. In test mode a CML divider and three
+cell. The codes must cover 5.15 to 5.85 GHz at every corner. In test mode two CML dividers and two
 TSPC stages divide by 16 and a counter counts DIVCLK over 4 to 1024 reference cycles, so a
 production tester reads the frequency as a number.
 
@@ -18,7 +18,7 @@ production tester reads the frequency as a number.
          ^                                               +- MIM - BP,BN - 8x8 unit cells + half + quarter
          |                                               |        (bank at VB, local decoders)
  gm_bias -> amp_loop (peak detector on P,N; OTA) --------+--> OUTP/OUTN (LO)
- TEST_EN -> bias (IBIAS mirror) -> cml_div2 -> cml2cmos -> tspc_div2 x3 -> test_buf -> DIVCLK
+ TEST_EN -> bias (IBIAS mirror) -> cml_div2 x2 -> cml2cmos -> tspc_div2 x2 -> test_buf -> DIVCLK
  REFCLK, RST_N, START, WSEL[3:0], SCK -> counter (SystemVerilog) <- DIVCLK
                                           -> SDO, DONE, COUNT[13:0]
 ```

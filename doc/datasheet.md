@@ -80,7 +80,7 @@ run as the table.
 
 ## Test mode
 
-With TEST_EN at 1 a CML master-slave divider, a CML-to-CMOS converter and three TSPC stages divide
+With TEST_EN at 1 two CML master-slave dividers, a CML-to-CMOS converter and two TSPC stages divide
 the tank by 16 and drive DIVCLK. A rising START is synchronised to REFCLK and opens a window of
 4 x 2^WSEL reference cycles three REFCLK edges later. The window reaches the DIVCLK counter
 through a two-flop synchroniser, so both window edges see the same delay and the count equals
