@@ -25,37 +25,6 @@ XcBankN N BN cap_cmim w=73u l=73u
 XrFeedP BP VB VSS rppd w=1u l=1.65u
 XrFeedN BN VB VSS rppd w=1u l=1.65u
 
-* wire loads, estimated: tank lines 30 fF, bank lines across the array 80 fF,
-* row and column lines 25 fF each
-XwP P VSS cparasitic c=30f
-XwN N VSS cparasitic c=30f
-XwBP BP VSS cparasitic c=80f
-XwBN BN VSS cparasitic c=80f
-XwRF0 RF0 VSS cparasitic c=25f
-XwRP0 RP0 VSS cparasitic c=25f
-XwC0 C0 VSS cparasitic c=25f
-XwRF1 RF1 VSS cparasitic c=25f
-XwRP1 RP1 VSS cparasitic c=25f
-XwC1 C1 VSS cparasitic c=25f
-XwRF2 RF2 VSS cparasitic c=25f
-XwRP2 RP2 VSS cparasitic c=25f
-XwC2 C2 VSS cparasitic c=25f
-XwRF3 RF3 VSS cparasitic c=25f
-XwRP3 RP3 VSS cparasitic c=25f
-XwC3 C3 VSS cparasitic c=25f
-XwRF4 RF4 VSS cparasitic c=25f
-XwRP4 RP4 VSS cparasitic c=25f
-XwC4 C4 VSS cparasitic c=25f
-XwRF5 RF5 VSS cparasitic c=25f
-XwRP5 RP5 VSS cparasitic c=25f
-XwC5 C5 VSS cparasitic c=25f
-XwRF6 RF6 VSS cparasitic c=25f
-XwRP6 RP6 VSS cparasitic c=25f
-XwC6 C6 VSS cparasitic c=25f
-XwRF7 RF7 VSS cparasitic c=25f
-XwRP7 RP7 VSS cparasitic c=25f
-XwC7 C7 VSS cparasitic c=25f
-
 * unit array, row r and column c; unit u = 8r + c on even rows, 8r + 7 - c on odd rows
 Xu0 BP BN RF0 RP0 C0 VDD VSS var_unit
 Xu1 BP BN RF0 RP0 C1 VDD VSS var_unit
