@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim main test pytest signoff cv clean
+.PHONY: all setup cosim layout layout-png main test pytest signoff cv clean
 
-all: cosim
+all: cosim layout
 
 setup: build/.setup
 
@@ -21,6 +21,23 @@ cosim: build/cosim/counter.vvp
 build/cosim/counter.vvp: rtl/counter.sv
 	sh rtl/build_cosim.sh
 
+# Tank core GDS from the Magic script, with EXTBlock added over the rppd bodies
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Layout picture for the docs (not part of CI)
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/img/core_layout.png
+
 # Whole macro at typical and code 128: frequency, count and power
 main: setup cosim
 	signoff sim signoff/anavarlc.toml testmode --corner tt --at code=128
@@ -30,7 +47,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	@status=0; for config in $(CHECKS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

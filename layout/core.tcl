@@ -221,8 +221,9 @@ proc bank_cell {name nfvar} {
     foreach inst {XvarP XvarN} y [list $gy [expr {-$gy}]] {
         rect metal1 [expr {[gate $inst 0] - 0.23}] [expr {$y - 0.105}] [expr {[gate $inst 0] + 0.23}] [expr {$y + 0.105}]
     }
-    hwire metal5 [expr {-$gy}] 0 $width 0.6
-    hwire metal5 $gy 0 $width 0.6
+    set half_h [expr {$::unit_h / 2.0 - 0.3}]
+    vwire metal5 [gate XvarP 0] [expr {-$half_h}] $half_h 0.6
+    vwire metal5 [gate XvarN 0] [expr {-$half_h}] $half_h 0.6
 
     # decoupling on K
     strap XdecP -1
@@ -266,7 +267,7 @@ proc bank_cell {name nfvar} {
 
     # column line and tie slots between the PMOS and NMOS halves
     set x0 [expr {[dict get $edges XpC] + $gap / 2.0 + $slot / 2.0 + 0.2}]
-    dict set cell_geom $name [dict create width $width \
+    dict set cell_geom $name [dict create width $width bp [gate XvarP 0] bn [gate XvarN 0] \
         column $x0 RF [expr {$x0 + $slot}] RP [expr {$x0 + 2 * $slot}] C [expr {$x0 + 3 * $slot}]]
 }
 
@@ -300,13 +301,13 @@ proc tie {cell x0 y0 input rail} {
 # tank line onto a MIM top plate or the pair's bus
 proc tank_via {x y} { via 6 $x $y }
 
+set unit_h 8.8
 foreach {cell nf} $var_nf { bank_cell $cell $nf }
 
 cellname create core
 load core
 set editcell core
 set unit_w [expr {ceil([dict get $cell_geom var_unit width] * 10) / 10.0}]
-set unit_h 8.8
 set array_x 0.0
 set array_y 0.0
 set array_right [expr {8 * $unit_w}]
@@ -455,16 +456,29 @@ hwire metal5 $vdd_trunk $vdd_left $vdd_right 1.0
 via 4 $vdd_left $vdd_trunk
 via 4 $vdd_right $vdd_trunk
 
-# bank lines: BP to the left spine, BN to the right one
-set gy_var [g XvarP gy]
-for {set r -1} {$r < 8} {incr r} {
-    hwire metal5 [expr {[unit_y $r] - $gy_var}] $bp_x $array_right 0.6
-    hwire metal5 [expr {[unit_y $r] + $gy_var}] 0 $bn_x 0.6
-}
+# bank lines: one BP and one BN line down every column, crossing the row lines at right
+# angles; BP gathers above the array and goes to the left spine, BN below and to the right
 set mim_bottom 72.0
 set tank_y [expr {$mim_bottom + $bank_side / 2.0 + 0.6}]
-vwire metal5 $bp_x [expr {[unit_y -1] - $gy_var}] $tank_y 1.0
-vwire metal5 $bn_x [expr {[unit_y -1] + $gy_var}] $tank_y 1.0
+set gy_var [g XvarP gy]
+set bp_strap [expr {$vb_y - 0.3}]
+set bn_strap [expr {[unit_y -1] + [ty RP] - 1.6}]
+for {set c 0} {$c < 8} {incr c} {
+    set xp [expr {[unit_x $c] + [dict get $cell_geom var_unit bp]}]
+    set xn [expr {[unit_x $c] + [dict get $cell_geom var_unit bn]}]
+    set y0 [expr {$c == 0 || $c == 7 ? [unit_y -1] - $gy_var : [unit_y 0] - $unit_h / 2.0}]
+    vwire metal5 $xp $y0 $bp_strap 0.6
+    vwire metal5 $xn $bn_strap [expr {[unit_y 7] + $gy_var}] 0.6
+}
+foreach {cell c} {var_half 0 var_quarter 7} {
+    set x0 [unit_x $c]
+    hwire metal5 [expr {$lsb_y - $gy_var}] [expr {$x0 + [dict get $cell_geom $cell bp]}] [expr {$x0 + [dict get $cell_geom var_unit bp]}] 0.6
+    hwire metal5 [expr {$lsb_y + $gy_var}] [expr {$x0 + [dict get $cell_geom $cell bn]}] [expr {$x0 + [dict get $cell_geom var_unit bn]}] 0.6
+}
+hwire metal5 $bp_strap $bp_x [expr {[unit_x 7] + [dict get $cell_geom var_unit bp]}] 0.6
+hwire metal5 $bn_strap [expr {[unit_x 0] + [dict get $cell_geom var_unit bn]}] $bn_x 0.6
+vwire metal5 $bp_x $bp_strap $tank_y 1.0
+vwire metal5 $bn_x $bn_strap $tank_y 1.0
 
 # bank feeds from VB
 set feed [list w $feed_w l $feed_l bar 0]
