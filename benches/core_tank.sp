@@ -2,10 +2,8 @@
 
 * VG and VB at their operating values at code 255, read from the core bench on the schematic
 * (first_code = 0, after the step to 255) at each corner; the corner is told apart by its supply.
-.param vg_op={vdd < 1.14 ? 0.16 : vdd > 1.26 ? 0.31 : 0.24}
-.param vb_op={vdd < 1.14 ? 0.03 : vdd > 1.26 ? 0.34 : 0.18}
-.param vcm=0.7
-.param swing=0.42
+.param vg_op={vdd < 1.14 ? 0.239 : vdd > 1.26 ? 0.608 : 0.436}
+.param vb_op={vdd < 1.14 ? 0.034 : vdd > 1.26 ? 0.335 : 0.175}
 
 Vsup vdd 0 {vdd}
 
@@ -52,19 +50,20 @@ Xcore p n ct vg vb rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 rp0 rp1 rp2 rp3 rp4 rp5 rp6 r
 XloadP p 0 cap_cmim w=3.16u l=3.16u
 XloadN n 0 cap_cmim w=3.16u l=3.16u
 
-* Start at a peak of the regulated swing with the coil current at zero, the bank at VB and the
-* control nodes at 0 (switched units), so the tank needs no start-up.
-.ic v(p)={vcm+swing} v(n)={vcm-swing} v(ct)={vcm} v(xcoil.lp)={vcm} v(xcoil.ln)={vcm}
-+ v(xcore.bp)={vb_op} v(xcore.bn)={vb_op} v(vg)={vg_op} v(vb)={vb_op}
+* Start with 0.3 V a side across the bank, held through the operating point and then let go.
+* The kit's MIM model has an inner node, so uic would start every MIM at 0 V and the tank could
+* not begin at the regulated swing. A differential hold on P and N would put DC current through
+* the coil. This kick starts the tank within a nanosecond and it settles well before the window.
+.ic v(xcore.bp)={vb_op+0.3} v(xcore.bn)={vb_op-0.3}
 .options reltol=1e-4 method=gear
 
 .control
 set num_threads=1
-tran 1p 8n 0 1p uic
+tran 1p 10.5n 0 1p
 let vd = v(p) - v(n)
-meas tran t_a when vd=0 rise=10
-meas tran t_b when vd=0 rise=40
-meas tran pk max vd from=6n to=8n
+meas tran t_a when vd=0 rise=30
+meas tran t_b when vd=0 rise=60
+meas tran pk max vd from=8n to=10.5n
 let f_ghz = 30 / (t_b - t_a) / 1e9
 echo "f_max_ghz = $&f_ghz"
 echo "swing_v = $&pk"
