@@ -83,10 +83,11 @@ proc pin {name layer x y} {
     port make
 }
 
-# device generator wrapper: places the device centred at x y and records its geometry
+# generator cells, one for each type and parameter set: name, fixed box, bounding box and the
+# gate contact's distance from the device centre
 set devcells {}
-proc device {inst type params x y} {
-    global devcells geom
+proc devcell {type params} {
+    global devcells
     set key [list $type $params]
     if {![dict exists $devcells $key]} {
         set cell [magic::gencell_makecell sg13g2::$type {*}$params]
@@ -99,10 +100,19 @@ proc device {inst type params x y} {
             findlabel G
             set gy [expr {abs([lindex [box values] 1])}]
         }
+        # gencell_makecell leaves its own cell loaded
         load $::editcell
         dict set devcells $key [list $cell $fixed $bbox $gy]
     }
-    lassign [dict get $devcells $key] cell fixed bbox gy
+    return [dict get $devcells $key]
+}
+
+proc halfwidth {type params} { return [lindex [devcell $type $params] 2 2] }
+
+# a generated device centred at x y, its geometry kept for routing
+proc device {inst type params x y} {
+    global geom
+    lassign [devcell $type $params] cell fixed bbox gy
     box $x $y $x $y
     getcell $cell child 0 0 parent $x $y
     identify $inst
@@ -110,17 +120,7 @@ proc device {inst type params x y} {
     set l [expr {[dict exists $p l] ? [dict get $p l] : 0}]
     set nf [expr {[dict exists $p nf] ? [dict get $p nf] : 1}]
     dict set geom $inst [dict create x $x y $y l $l nf $nf gy $gy \
-        ringx [lindex $fixed 2] ringy [lindex $fixed 3] \
-        halfw [expr {[lindex $bbox 2]}]]
-}
-
-proc halfwidth {type params} {
-    global devcells
-    device probe $type $params 0 0
-    select cell probe
-    delete
-    set b [lindex [dict get $devcells [list $type $params]] 2]
-    return [lindex $b 2]
+        ringx [lindex $fixed 2] ringy [lindex $fixed 3]]
 }
 
 proc g {inst key} { global geom; return [dict get $geom $inst $key] }
@@ -311,7 +311,6 @@ set unit_w [expr {ceil([dict get $cell_geom var_unit width] * 10) / 10.0}]
 set array_x 0.0
 set array_y 0.0
 set array_right [expr {8 * $unit_w}]
-set array_top [expr {7 * $unit_h}]
 
 # unit array, serpentine numbering
 for {set r 0} {$r < 8} {incr r} {
@@ -441,10 +440,8 @@ pin VDD metal4 $vdd_left $bottom
 for {set r -1} {$r < 8} {incr r} {
     foreach {rail left right} [list VSS $vss_left $vss_right VDD $vdd_left $vdd_right] {
         set y [expr {[unit_y $r] + [ty $rail]}]
-        if {$r >= 0 || $rail eq "VSS" || $rail eq "VDD"} {
-            hwire metal3 $y $left 0
-            hwire metal3 $y $array_right $right
-        }
+        hwire metal3 $y $left 0
+        hwire metal3 $y $array_right $right
         via 3 $left $y t
         via 3 $right $y t
     }
@@ -501,10 +498,10 @@ pin VB metal3 [expr {$bp_x - 8.0}] $vb_y
 # MIMs along the tank lines
 set centre [expr {$array_right / 2.0}]
 set bank_offset [expr {$bank_side / 2.0 + 0.6}]
-set tank_x(P) [expr {$bp_x - 1.0 + $bank_offset}]
-set tank_x(N) [expr {$bn_x + 1.0 - $bank_offset}]
-device XcBankP cap_cmim [list w $bank_side l $bank_side] $tank_x(P) $tank_y
-device XcBankN cap_cmim [list w $bank_side l $bank_side] $tank_x(N) $tank_y
+set bank_x(P) [expr {$bp_x - 1.0 + $bank_offset}]
+set bank_x(N) [expr {$bn_x + 1.0 - $bank_offset}]
+device XcBankP cap_cmim [list w $bank_side l $bank_side] $bank_x(P) $tank_y
+device XcBankN cap_cmim [list w $bank_side l $bank_side] $bank_x(N) $tank_y
 set fix_x(P) [expr {$centre - 110.0}]
 set fix_x(N) [expr {$centre + 110.0}]
 device XcFixP cap_cmim [list w $fix_side l $fix_side] $fix_x(P) $tank_y
@@ -567,16 +564,16 @@ stack $tank_x(N) [expr {$pair_y + 3.6}] 3 6
 
 # tank lines on TopMetal2
 set tank_w 4.0
-foreach {side xm} [list P [expr {$bp_x - 1.0 + $bank_offset}] N [expr {$bn_x + 1.0 - $bank_offset}]] {
-    hwire metal7 $tank_y $xm $tank_x($side) $tank_w
+foreach side {P N} {
+    hwire metal7 $tank_y $bank_x($side) $tank_x($side) $tank_w
     set yp [expr {$pair_y + ($side eq "P" ? 3.0 : 3.6)}]
     vwire metal7 $tank_x($side) $yp $tank_y $tank_w
-    pin $side metal7 $xm $tank_y
+    pin $side metal7 $bank_x($side) $tank_y
 }
-tank_via [expr {$bp_x - 1.0 + $bank_offset}] $tank_y
+tank_via $bank_x(P) $tank_y
 tank_via $fix_x(P) $tank_y
 tank_via $tank_x(P) [expr {$pair_y + 3.0}]
-tank_via [expr {$bn_x + 1.0 - $bank_offset}] $tank_y
+tank_via $bank_x(N) $tank_y
 tank_via $fix_x(N) $tank_y
 tank_via $tank_x(N) [expr {$pair_y + 3.6}]
 
