@@ -107,6 +107,41 @@ that rises at the cold corner, or must give the test path more input sensitivity
 6.4 GHz. The other figures of that run (schematic, revision E): settling 7.9 to 18.1 ns at every
 corner, coverage 4.64 to 4.75 and 6.27 to 6.38 GHz, stress 1.40 to 1.64 V.
 
+## Extracted core
+
+Once the core was drawn, `signoff/anavarlc.toml` got the core's `layout` key and the estimated
+wire loads left `cells/core.spice`, so the benches now simulate Magic's extracted netlist of the
+core (capacitance only) in place of the schematic. The run below is
+`signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on revision B, set beside
+the same command on the schematic with its wire estimates (the sign-off configuration's run of
+revision B in the table above).
+
+| Run | Netlist | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_on (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | schematic | 4.695 | 6.383 | 30.5 | 0.80 / 0.87 | 4.16 | 0.16 | 4.75 | 11.7 | 1.64 | 2.23 | 6.12 / 4.44 |
+| tt, 0 | extracted | 4.597 | 5.909 | 25.0 | 0.80 / 0.85 | 2.19 | 0.07 | 5.56 | 11.5 | 1.62 | 2.15 | 6.27 / 4.77 |
+
+The extracted run took 18.9 minutes of wall time and 18.7 CPU minutes on a machine loaded by
+other runs, against about 15 minutes of wall time for the schematic run under the same load.
+
+Extraction costs 2.1 % at code 0 and 7.4 % at code 255. Most of it sits on the bank nodes, which
+carry 353 fF (BP) and 333 fF (BN) of wiring against the 80 fF that the schematic assumed. About
+3 fF a unit lies between the varactor's gate and its own contacts. It stays at 2.9 fF in a unit
+cell extracted without its bank line, so the generator's device sets it, not the routing. The
+rest is spread over the bank lines, their straps and spines and the coupling MIM's bottom
+plate. The bank's
+share weighs most at code 255, where the varactors are at low capacitance, so the tuning range
+falls from 30.5 % to 25.0 %. The top of the band keeps 1 % over the specification's 5.85 GHz at
+typical. The tank alone with the coil (the `tank` row of `signoff/core.toml`, 1 ps step, VG and
+VB held) reads 6.055, 6.029 and 5.979 GHz at tt, slow and fast. The macro bench reads 2.4 % below
+the tank alone at typical, because of its 5 ps step and the loads of the amplitude loop and the
+divider.
+
+The start-up is faster on the extracted core (2.19 ns against 4.16 ns). P and N are no longer
+exact mirrors in the netlist (63.3 and 63.5 fF, 353 and 333 fF on the bank nodes), so the supply
+ramp itself probably gives the tank a larger first kick than the 1 mV seed. We have not checked
+this in a separate run.
+
 ## Against the targets
 
 - Coverage: met with margin at the three corners (code 0 at most 4.75 GHz, code 255 at least
