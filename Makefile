@@ -28,11 +28,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
-	rm -f $@
+	rm -f $@ build/layout/core_magic.gds
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
 
 # Layout picture for the docs (not part of CI)
 layout-png: build/layout/core.gds

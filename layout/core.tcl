@@ -621,6 +621,7 @@ via 4 $x $yb
 vwire metal4 $x $yb $vss_trunk
 
 # output
+# make layout adds EXTBlock and writes core.gds from this file
 file mkdir $out
 select top cell
-gds write $out/core.gds
+gds write $out/core_magic.gds

@@ -1,8 +1,8 @@
-"""Add EXTBlock (111/0) over every rppd body of a GDS written by Magic, in place.
+"""Copy a GDS written by Magic, with EXTBlock (111/0) added over every rppd body.
 
-Magic's IHP GDS output leaves EXTBlock out of rppd, and without it the kit's LVS deck does
-not see a resistor. We draw it as the kit's PCell does: the resistor poly (its body on PolyRes and its heads on
-GatPoly), grown by 0.18 um, in the cell that holds the resistor.
+Magic's IHP GDS output leaves EXTBlock out of rppd, and without it no resistor is read back
+from the GDS. We draw it as the kit's PCell does: the resistor poly (its body on PolyRes and
+its heads on GatPoly), grown by 0.18 um, in the cell that holds the resistor.
 """
 import sys
 
@@ -15,9 +15,9 @@ EXTBLOCK = (111, 0)
 ENCLOSURE_UM = 0.18
 
 
-def add_extblock(path):
+def add_extblock(source, target):
     layout = db.Layout()
-    layout.read(path)
+    layout.read(source)
     poly = layout.layer(*GATPOLY)
     body = layout.layer(*POLYRES)
     sal = layout.layer(*SALBLOCK)
@@ -34,12 +34,12 @@ def add_extblock(path):
         cell.shapes(ext).insert(bodies.sized(grow).merged())
         count += 1
     if count == 0:
-        raise SystemExit(f"{path}: no rppd body found")
-    layout.write(path)
-    print(f"{path}: EXTBlock added in {count} cell(s)")
+        raise SystemExit(f"{source}: no rppd body found")
+    layout.write(target)
+    print(f"{target}: EXTBlock added in {count} cell(s)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: extblock.py LAYOUT.gds")
-    add_extblock(sys.argv[1])
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: extblock.py MAGIC.gds LAYOUT.gds")
+    add_extblock(sys.argv[1], sys.argv[2])

@@ -87,6 +87,24 @@ on each bank line.
 About 195 fF of the BP figure lies between BP and the units' K nodes (3 fF a unit), mostly in the
 varactors' own contacts and gate poly.
 
+## Sign-off
+
+`signoff run signoff/core.toml` passes: DRC, LVS, extraction, the tank row and the planted fault.
+The tank row (`benches/core_tank.sp`) runs the extracted core with the coil at code 255, VG and VB
+from bench-side sources at the values that the macro's core bench settles to on the schematic,
+and a 1 ps maximum step. It measures 30 cycles from 5 ns on.
+
+| Corner | VG (V) | VB (V) | f code 255 (GHz) | Swing (V) |
+|---|---|---|---|---|
+| tt | 0.436 | 0.175 | 6.055 | 0.85 |
+| slow | 0.239 | 0.034 | 6.029 | 0.81 |
+| fast | 0.608 | 0.335 | 5.979 | 0.95 |
+
+The specification's coverage limit is 5.85 GHz. The tank starts from 0.3 V a side held across
+the bank through the operating point, because the kit's MIM model has an inner node and `uic`
+starts every MIM at 0 V. It reaches the regulated swing within 3 ns. Layout build, DRC, LVS,
+extraction and the fault take 45 s together, and each tank run about 5 minutes of one CPU.
+
 ## Failures met
 
 - **Generator pads.** With gate contacts at both ends and Metal2 on the gates, the small decoder
@@ -107,5 +125,9 @@ varactors' own contacts and gate poly.
 - **Bank lines along the rows.** The first cut ran BP and BN on Metal5 along every row, 1.2 um
   apart and over the whole cell. That gave 654 fF on BP, 197 fF of it to BN. Running them down
   the columns over the varactors brought BP to 353 fF and BP to BN to 7 fF.
+- **Tank kicked flat.** The first tank bench started P and N at the regulated swing with `uic`.
+  The MIMs' inner nodes started at 0 V, the tank collapsed within a nanosecond and the run
+  measured a start-up from noise. The bench now holds a kick on the bank through the operating
+  point instead.
 - **BP shorted to BN.** The end caps of the BN column lines reached the BP strap above the array.
   LVS showed the two varactors of each unit as one device.
