@@ -98,12 +98,13 @@ and a 1 ps maximum step. It measures 30 cycles from 5 ns on.
 |---|---|---|---|---|
 | tt | 0.436 | 0.175 | 6.055 | 0.85 |
 | slow | 0.239 | 0.034 | 6.029 | 0.81 |
-| fast | 0.608 | 0.335 | 5.979 | 0.95 |
+| fast | 0.608 | 0.335 | 5.979 | 0.93 |
 
 The specification's coverage limit is 5.85 GHz. The tank starts from 0.3 V a side held across
 the bank through the operating point, because the kit's MIM model has an inner node and `uic`
 starts every MIM at 0 V. It reaches the regulated swing within 3 ns. Layout build, DRC, LVS,
-extraction and the fault take 45 s together, and each tank run about 5 minutes of one CPU.
+extraction and the fault take 45 s together, and each tank run about 5 minutes of one CPU. The
+whole run took 16.6 minutes of wall time (16.5 CPU minutes) on a loaded machine.
 
 ## Failures met
 

@@ -113,16 +113,19 @@ Once the core was drawn, `signoff/anavarlc.toml` got the core's `layout` key and
 wire loads left `cells/core.spice`, so the benches now simulate Magic's extracted netlist of the
 core (capacitance only) in place of the schematic. The run below is
 `signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` on revision B, set beside
-the same command on the schematic with its wire estimates (the sign-off configuration's run of
-revision B in the table above).
+the same command on the schematic with its wire estimates (the sign-off configuration's runs of
+revision B in the table above). The fast run is the same command with `--corner fast`.
 
 | Run | Netlist | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_on (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 0 | schematic | 4.695 | 6.383 | 30.5 | 0.80 / 0.87 | 4.16 | 0.16 | 4.75 | 11.7 | 1.64 | 2.23 | 6.12 / 4.44 |
 | tt, 0 | extracted | 4.597 | 5.909 | 25.0 | 0.80 / 0.85 | 2.19 | 0.07 | 5.56 | 11.5 | 1.62 | 2.15 | 6.27 / 4.77 |
+| fast, 0 | schematic | 4.748 | 6.283 | 27.8 | 0.89 / 0.94 | 3.34 | 0.00 | 2.36 | 8.8 | 1.62 | 2.54 | 7.92 / 6.37 |
+| fast, 0 | extracted | 4.646 | 5.840 | 22.8 | 0.88 / 0.93 | 1.99 | 0.00 | 2.11 | 8.7 | 1.60 | 2.45 | 8.11 / 6.69 |
 
-The extracted run took 18.9 minutes of wall time and 18.7 CPU minutes on a machine loaded by
-other runs, against about 15 minutes of wall time for the schematic run under the same load.
+The extracted runs took 18.9 and 21.4 minutes of wall time (18.7 and 21.3 CPU minutes) at tt
+and fast on a machine loaded by other runs, against about 15 minutes of wall time for a
+schematic run under the same load.
 
 Extraction costs 2.1 % at code 0 and 7.4 % at code 255. Most of it sits on the bank nodes, which
 carry 353 fF (BP) and 333 fF (BN) of wiring against the 80 fF that the schematic assumed. About
@@ -132,7 +135,7 @@ rest is spread over the bank lines, their straps and spines and the coupling MIM
 plate. The bank's
 share weighs most at code 255, where the varactors are at low capacitance, so the tuning range
 falls from 30.5 % to 25.0 %. The top of the band keeps 1 % over the specification's 5.85 GHz at
-typical. The tank alone with the coil (the `tank` row of `signoff/core.toml`, 1 ps step, VG and
+typical, but at fast it reads 5.840 GHz and the coverage row is missed by 10 MHz. The tank alone with the coil (the `tank` row of `signoff/core.toml`, 1 ps step, VG and
 VB held) reads 6.055, 6.029 and 5.979 GHz at tt, slow and fast. The macro bench reads 2.4 % below
 the tank alone at typical, because of its 5 ps step and the loads of the amplitude loop and the
 divider.
