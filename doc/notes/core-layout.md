@@ -19,8 +19,10 @@ runs from `Xu15` at column 0 to `Xu8` at column 7. Unit 63 sits at row 7, column
 
 Above the array, on one horizontal axis, are the coupling MIMs at the two ends, the fixed MIMs
 and the cross-coupled pair in the middle. The top source sits above the pair and the centre tap
-MIM above it. The P side is the mirror image of the N side about the vertical centre line, apart
-from the feed resistor and bank spine that each side has at its own end.
+MIM above it. The P and N sides mirror each other about the vertical centre line, with three
+exceptions. The BP strap runs above the array and the BN strap below it, the pair's P and N
+buses sit on neighbouring tracks, and inside a unit the BN line lies 6.3 um to the right of the
+BP line. The extraction shows the result (P 63.3 fF and N 63.5 fF, BP 353 fF and BN 333 fF).
 
 | Part | Drawn as |
 |---|---|
