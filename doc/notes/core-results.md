@@ -140,6 +140,12 @@ VB held) reads 6.055, 6.029 and 5.979 GHz at tt, slow and fast. The macro bench 
 the tank alone at typical, because of its 5 ps step and the loads of the amplitude loop and the
 divider.
 
+The fixed MIMs can take the extraction back. In a copy of the project with XcFixP and XcFixN
+at 13 um square instead of 14.7 um (the schematic and `fix_side` in the layout script), the
+same fast run gave 4.713 GHz at code 0 and 5.973 GHz at code 255 (range 23.6 %), and the tank
+alone at fast read 6.116 GHz against 5.979 GHz. That change is not in the cells, because it
+moves the frequency plan of the varactor note.
+
 The start-up is faster on the extracted core (2.19 ns against 4.16 ns). P and N are no longer
 exact mirrors in the netlist (63.3 and 63.5 fF, 353 and 333 fF on the bank nodes), so the supply
 ramp itself probably gives the tank a larger first kick than the 1 mV seed. We have not checked
