@@ -12,9 +12,10 @@ XmN N P VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 XmTop CT VG VDD VDD sg13_lv_pmos w=90u l=0.13u ng=30
 XcCT CT VSS cap_cmim w=50u l=50u
 
-* fixed tank capacitance, trims the band to 4.70 to 6.40 GHz at tt
-XcFixP P VSS cap_cmim w=14.7u l=14.7u
-XcFixN N VSS cap_cmim w=14.7u l=14.7u
+* fixed tank capacitance, 10 um: sized on the extracted core so that code 255 clears 5.85 GHz
+* at ff with wcs passives and code 0 clears 5.15 GHz at ss with bcs passives
+XcFixP P VSS cap_cmim w=10u l=10u
+XcFixN N VSS cap_cmim w=10u l=10u
 
 * bank coupling and bias feeds
 * 8 pF a side, sized for the top step at fast

@@ -8,7 +8,7 @@ set top_w 90.0
 set top_nf 30
 set top_l 0.13
 set ct_side 50.0
-set fix_side 14.7
+set fix_side 10.0
 set bank_side 73.0
 set feed_w 1.0
 set feed_l 1.65

@@ -29,7 +29,7 @@ BP line. The extraction shows the result (P 63.3 fF and N 63.5 fF, BP 353 fF and
 | XmP, XmN | 4 generator devices of 8 fingers (2 um by 0.13 um), ABBA along x; XmP is the outer pair |
 | XmTop | one generator device of 30 fingers (3 um by 0.13 um) |
 | XcBankP, XcBankN | cap_cmim 73 um square, bottom plate on the bank spine |
-| XcFixP, XcFixN | cap_cmim 14.7 um square |
+| XcFixP, XcFixN | cap_cmim 10 um square |
 | XcCT | cap_cmim 50 um square |
 | XrFeedP, XrFeedN | rppd 1 um by 1.65 um, `bar 0`, next to the bank spines |
 
