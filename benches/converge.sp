@@ -24,7 +24,9 @@ RD7 vcode d7 100
 * test path off
 VT vtest 0 0
 RT vtest test_en 100
-Ibias 0 ibias {ibias}
+* host bias source, compliance-limited about 0.15 V below VDD
+Vhost host 0 pwl(0 0 {tramp} {vdd})
+Bhost host ibias i = {ibias} * 0.5 * (1 + tanh((v(host) - v(ibias) - 0.15) / 0.03))
 
 Xdut vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 outp outn test_en ibias divclk anavarlc
 

@@ -29,8 +29,9 @@ RD7 vcode d7 100
 VT vtest 0 pwl(0 0 {ttest} 0 {ttest+100p} {vdd})
 RT vtest test_en 100
 
-* divider bias from the host
-Ibias 0 ibias {ibias}
+* divider bias from the host, compliance-limited about 0.15 V below VDD
+Vhost host 0 pwl(0 0 {tramp} {vdd})
+Bhost host ibias i = {ibias} * 0.5 * (1 + tanh((v(host) - v(ibias) - 0.15) / 0.03))
 
 Xdut vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 outp outn test_en ibias divclk anavarlc
 

@@ -40,6 +40,7 @@ let ib = i(vm)
 let ib2 = i(vm2)
 meas tran i_final avg ib from=25n to=30n
 meas tran i_final2 avg ib2 from=25n to=30n
+meas tran su_v avg v(xgmb.su) from=25n to=30n
 
 * A reference stuck at zero must fail here, so the threshold never drops below 5 uA.
 let i_least = 5e-6
@@ -59,6 +60,7 @@ echo "t_zero_ns = $&t_zero_ns"
 echo "t_bias_ns = $&t_bias_ns"
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_zero_ua = $&i_zero_ua"
+echo "su_v = $&su_v"
 .endc
 
 .end

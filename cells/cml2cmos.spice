@@ -28,4 +28,11 @@ XMN4 X2 X1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP5 OUT X2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
 XMN5 OUT X2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
+* wire loads, estimated
+XwXD XD VSS cparasitic c=3f
+XwXO XO VSS cparasitic c=3f
+XwX1 X1 VSS cparasitic c=2f
+XwX2 X2 VSS cparasitic c=2f
+XwOUT OUT VSS cparasitic c=3f
+
 .ends cml2cmos

@@ -56,4 +56,13 @@ XMC4 HS CKP VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 * divider can sit at its balanced point after TEST_EN rises, because nothing breaks the symmetry.
 XMST MN NB VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
+* wire loads, estimated: 20 to 30 um of Metal1 and Metal2 and the load body on each latch node,
+* the output line to the second divider, and the clock lines from the coupling MIMs
+XwMP MP VSS cparasitic c=5f
+XwMN MN VSS cparasitic c=5f
+XwQP QP VSS cparasitic c=5f
+XwQN QN VSS cparasitic c=5f
+XwCKP CKP VSS cparasitic c=3f
+XwCKN CKN VSS cparasitic c=3f
+
 .ends cml_div2

@@ -14,6 +14,7 @@ XrS RS VSS VSS rppd w=1u l=23u
 * rose at -40 C and the reference crept up for 9 ns.
 XcSU VDD SU VDD VDD sg13_lv_pmos w=2u l=1u
 XmPull SU VSS VDD VDD sg13_lv_pmos w=0.3u l=4u
-XmSense SU NB VSS VSS sg13_lv_nmos w=0.3u l=1u
+* XmSense at 1 um: at 0.3 um SU stayed at 0.42 V at ss, -40 C, 1.32 V and XmStart leaked 0.4 uA
+XmSense SU NB VSS VSS sg13_lv_nmos w=1u l=1u
 XmStart PB SU VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 .ends gm_bias

@@ -12,4 +12,7 @@ XMN2 M TEST_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMP3 DIVCLK G VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN3 DIVCLK G VSS VSS sg13_lv_nmos w=2u l=0.13u
 
+* wire loads, estimated
+XwG G VSS cparasitic c=2f
+
 .ends test_buf

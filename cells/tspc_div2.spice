@@ -29,4 +29,10 @@ XMPR QB TEST_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMP6 OUT QB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMN6 OUT QB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
+* wire loads, estimated
+XwX X VSS cparasitic c=2f
+XwY Y VSS cparasitic c=2f
+XwQB QB VSS cparasitic c=2f
+XwOUT OUT VSS cparasitic c=3f
+
 .ends tspc_div2

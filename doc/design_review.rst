@@ -241,3 +241,66 @@ Its cases and the ones that the repairs and the crossing runs turned up are kept
      - Coverage at risk
      - VB lift taken back.
      - ``make crossings``, core at ff_wcs.
+
+Review of the repairs and the drawn core
+----------------------------------------
+
+The repairs that changed the architecture (the second CML divider, the PMOS-input OTA with its
+set point on the reference follower's source, and gm_bias's start-up device) were read by one
+reviewer who had no part in them. It worked the worst cases through schematic runs of its own
+and reported W1 to W6. L1 to L5 came from drawing and extracting the core and from the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - No test-path cell carried a wire load. With 5 fF on every latch node of both dividers the
+       chain divided by 16 only up to 7.03 GHz at slow, and with 10 fF on either divider it
+       stopped under 7.0 GHz. Above its limit it reads 23 to 26 input cycles a period, a
+       plausible but wrong count.
+     - Blocks the main row after layout
+     - WIRE_FIX
+     - WIRE_COVER
+   * - W2
+     - The ``setpoint`` bench centres the top source's drive law at VG = 0.45 V at every corner,
+       but the macro runs VG at 0.15 to 0.31 V at slow and 0.60 to 0.76 V at fast, where the
+       OTA's gain of 8 to 14 lets the swing follow. Centred at each corner's own VG the loop
+       gives 0.70 V at slow, 0.92 V at fast and up to 1.03 V at the ff/wcs crossing.
+     - Quality (varactor ratio at fast)
+     - Not mended: it needs a higher-gain OTA (longer mirrors and tail, or a cascode). The swing
+       in the whole macro is now judged directly.
+     - Project rows ``swing_code0`` and ``swing_code255`` (0.7 to 0.9 V) on the core bench,
+       listed in ``signoff/pending`` where missed.
+   * - W3
+     - At -40 C and 1.32 V gm_bias's start-up node SU sat at 0.42 V (ss) and 0.30 V (ff), so
+       XmStart leaked 0.4 to 0.5 uA from PB and the reference rose 4.3 to 5.5 %.
+     - Quality (set point follows the supply)
+     - XmSense widened from 0.3 um to 1 um. SU now sits at 0.02 to 0.03 V at slow, typical,
+       fast and ss, -40 C, 1.32 V, where the reference is 19.01 uA against 19.83 uA before.
+       Start-up at slow went from 1.48 to 1.64 ns.
+     - ``gm_bias`` bench, which now prints ``su_v``; ``bias_alone``; ``make crossings``.
+   * - W4
+     - While TEST_EN = 0 the IBIAS pin has no path to a rail, so the core bench's ideal source
+       drove it to 1.87 to 2.00 V, over the devices' rating.
+     - Integration
+     - The datasheet asks for a source compliance-limited to VDD or switched with TEST_EN. The
+       core bench feeds the pin through the same compliance-limited host source as the other
+       benches.
+     - Datasheet, section Operating conditions; ``benches/core.sp``.
+   * - W5
+     - The pending list, the design review and the README still described the first cut.
+     - Records
+     - Rewritten from the last full ``signoff run``.
+     - ``signoff/pending``, README results table.
+   * - W6
+     - The loop's 60 degree phase margin is never shown. Only large steps are measured, and
+       revision E rang to about 13 % overshoot at slow, which suggests a margin near 50 degrees.
+     - Quality
+     - Not done: a small set-point step with the overshoot printed at every corner.
+     - Listed in ``signoff/pending``.

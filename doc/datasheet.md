@@ -22,7 +22,7 @@ model.
 | D[7:0] | in | frequency code, CMOS levels; 0 is the lowest frequency |
 | OUTP, OUTN | out | tank nodes, common mode about 0.7 V; at most 15 fF of load per side |
 | TEST_EN | in | 1 runs the divider, buffer and counter; 0 leaves them at leakage |
-| IBIAS | in | 50 uA +-20 % sourced into the pin, the divider's bias |
+| IBIAS | in | 50 uA +-20 % sourced into the pin, the divider's bias; the source must not drive the pin above VDD (see below) |
 | REFCLK | in | 50 MHz reference |
 | RST_N | in | counter reset, asserted asynchronously |
 | START | in | rising edge opens one counting window |
@@ -41,6 +41,12 @@ model.
 | Temperature | -40 | 27 | 85 | C |
 | IBIAS | 40 | 50 | 60 | uA |
 | REFCLK | | 50 | | MHz |
+
+IBIAS is a current input with no path to either rail while TEST_EN = 0, because the divider's
+bias is then cut. An ideal 50 uA source drives the pin to 1.87, 1.95 and 2.00 V at slow, typical
+and fast (schematic runs of the bias block alone), which is over the 1.5 V that its devices are
+rated for. The host's source must therefore be compliance-limited to VDD, as the benches model it,
+or switched off together with TEST_EN. With IBIAS missing in test mode the count reads 0.
 
 The corners that sign-off runs are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at
 their worst case, 1.08 V, -40 C) and fast (ff, best case, 1.32 V, 85 C).

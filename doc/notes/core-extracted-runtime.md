@@ -1,0 +1,43 @@
+# Run time on the extracted core
+
+The extracted core simulates about 1.6 times slower than the schematic core. A core bench run
+took 26 to 29 minutes of wall time (about 24 CPU-minutes) with six runs and the sweep sharing the
+eight cores, against the 12 minutes that we allowed it. The testmode bench is longer (163 ns
+against 125 ns) and costs more again.
+
+## Cause
+
+Magic writes every finger of a drawn device as a transistor of its own. The core has 1504
+transistors in the extracted netlist against 660 in the schematic, where a multi-finger device is
+one instance with `ng`. Most of them are the varactor fingers (518) and the fingers of the
+control-node decoupling devices (528). The decoupling devices keep their four 1 um fingers because
+they must hold K at twice the tank frequency, and a single long finger would put about 1.7 kohm of
+channel in series with them. In a 6 ns piece of the core bench at ff with wcs passives, the
+matrix load (the device models) took 63 of 79 CPU-seconds, at 3.3 Newton iterations a time point.
+
+## What was tried
+
+| Change | CPU for the 6 ns piece | Result |
+|---|---|---|
+| none (Sparse 1.3) | 79.0 s | reference |
+| `klu` in the configuration's options | 65.9 s | same 5242 iterations and 1603 time points, kept |
+| parallel fingers merged into one device with `ng` | 46.6 s | tank capacitance changed, not used |
+
+KLU gives exactly the same iterations and time points and saves 17 %, so it is in the options of
+both configurations. In the sweep's decoder pass it took 72 s against 91 s, and the control nodes
+agreed within 1.2 uV.
+
+Merging the fingers of Magic's netlist into one device each (same gate, bulk, length and pair of
+source and drain nets) was tried in a copy, because `signoff help drawn` allows a project's own
+extracted netlist. It is not used. The kit's model gives a multi-finger device less fringe
+capacitance than the same fingers as separate devices (its `cfrw` is divided by `ng`), about
+0.8 fF less for one four-finger varactor. Over the bank and the pair this lowered the driven
+core's capacitance by 2.8 % at code 0 and 5.7 % at code 255 at slow, so the merged netlist reads
+roughly 1.4 % and 2.9 % higher in frequency. Magic's own netlist is the conservative one for
+coverage at the top of the band, and it is the one that `signoff` extracts, so every extracted
+figure here comes from it. The difference is a measure of how far the kit's models leave the
+layout's capacitance open, and it is about the size of the margin at the ff/wcs crossing.
+
+Runs: `ngspice` on copies of the core bench deck of the ff/wcs crossing run (first code 255, fixed
+MIMs at 11 um) cut to 6 ns, and on the sweep's `core.sp` and `decoders.sp` of the slow run with the
+same MIMs, each once with Magic's core and once with the merged core.
