@@ -18,21 +18,26 @@ figure is from the schematic.
 
 | Crossing | gm_bias start-up | gm_bias current | Encoder errors | Set point, 5 mismatch samples |
 |---|---|---|---|---|
-| ss_cold_low | 1.54 ns | 15.9 uA | 0 | 0.691 to 0.732 V |
-| ss_cold_high | 0.83 ns | 19.8 uA | 0 | 0.821 to 0.940 V |
-| ff_hot_low | 1.00 ns | 23.7 uA | 0 | 0.802 to 0.829 V |
-| ss_bcs | 1.60 ns | 18.3 uA | 0 | 0.649 to 0.688 V |
-| ff_wcs | 0.53 ns | 24.4 uA | 0 | 0.887 to 0.908 V |
+| ss_cold_low | 1.72 ns | 15.9 uA | 0 | 0.691 to 0.732 V |
+| ss_cold_high | 0.87 ns | 19.0 uA | 0 | 0.783 to 0.824 V |
+| ff_hot_low | 1.09 ns | 23.7 uA | 0 | 0.800 to 0.828 V |
+| ss_bcs | 1.78 ns | 18.3 uA | 0 | 0.649 to 0.688 V |
+| ff_wcs | 0.55 ns | 24.1 uA | 0 | 0.877 to 0.900 V |
 
-gm_bias starts within 1.6 ns everywhere (row limit 10 ns), and the encoder decodes all 256 codes
-up and down with no wrong or marginal output.
+gm_bias starts within 1.8 ns everywhere (row limit 10 ns), and the encoder decodes all 256 codes
+up and down with no wrong or marginal output. The gm_bias and set-point columns are from
+`signoff sim signoff/dev/crossings.toml gm_bias amp_setpoint` with the start-up sense device at
+1 um. With it at 0.3 um, the start-up device leaked into PB at ss_cold_high, where the reference
+read 19.8 uA and the set point up to 0.940 V. The encoder column is from the earlier `make
+crossings` run, and the encoder has not changed since.
 
-The set point misses the plan's 0.7 to 0.9 V window at three crossings. Before the set point was
-moved to the reference follower's source (see the set point note) it read 0.68 V at ss_cold_low
-and 0.87 V at ss_cold_high with no mismatch, because its mirror ran out of headroom at 1.08 V.
-What is left is the supply dependence of gm_bias (15.9 against 19.8 uA at ss and -40 C) and the
-spread of rhigh against rppd at bcs. These cases need corners that the locked limits do not have,
-so they stand in `signoff/pending` with their figures.
+The set point still misses the plan's 0.7 to 0.9 V window at ss_bcs (0.649 V), at the edge at
+ss_cold_low (0.691 V) and ff_wcs (0.900 V). Before the set point was moved to the reference
+follower's source (see the set point note) it read 0.68 V at ss_cold_low and 0.87 V at
+ss_cold_high with no mismatch, because its mirror ran out of headroom at 1.08 V. What is left is
+the supply dependence of gm_bias (15.9 against 19.0 uA at ss and -40 C) and the spread of rhigh
+against rppd at bcs. These cases need corners that the locked limits do not have, so they stand
+in `signoff/pending` with their figures.
 
 The test path's crossings are in the test path's notes.
 
