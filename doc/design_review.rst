@@ -230,7 +230,9 @@ Its cases and the ones that the repairs and the crossing runs turned up are kept
      - Project row ``setpoint`` (5 samples a corner); ``make crossings``.
    * - X2
      - gm_bias's current rises 15 % from 1.08 to 1.32 V, so the set point follows the supply: 0.69
-       to 0.94 V over the crossings under mismatch, and 0.65 V at ss with bcs passives.
+       to 0.94 V over the crossings under mismatch, and 0.65 V at ss with bcs passives. With the
+       start-up fix of W3 the rise at ss and -40 C is 15.9 to 19.0 uA and the set point 0.649 to
+       0.900 V over the crossings.
      - Quality
      - None yet. Wider or longer PMOS mirrors did not help; the NMOS side of the beta multiplier
        is the candidate.
@@ -265,8 +267,17 @@ and reported W1 to W6. L1 to L5 came from drawing and extracting the core and fr
        stopped under 7.0 GHz. Above its limit it reads 23 to 26 input cycles a period, a
        plausible but wrong count.
      - Blocks the main row after layout
-     - WIRE_FIX
-     - WIRE_COVER
+     - Estimated wire loads in every test-path cell (5 fF on the first divider's latch nodes,
+       4 fF on the second's, 2 to 3 fF in the converter, the TSPC stages and the buffer). With
+       them the chain stopped at 6.53 GHz at slow with 0.25 V a side, in the second divider.
+       That divider now runs at twice the current with half the load and twice the device
+       widths and clock coupling, so its swing is kept and the wires' share halved. The chain
+       then divides by 16 up to 7.40 GHz with 0.25 V a side and 8.39 GHz with 0.55 V a side at
+       slow (schematic, no mismatch, input chirped to 8.8 GHz). Twice the current with half the
+       load but the old device widths did not divide at all.
+     - ``divider_sweep`` (4.4 to 7.0 GHz, 0.25 and 0.55 V a side, 5 samples at every corner);
+       the chirp to 8.8 GHz is a development run of ``testpath_sweep`` with its upper frequency
+       raised, recorded in ``doc/notes/testpath-wire-loads.md``.
    * - W2
      - The ``setpoint`` bench centres the top source's drive law at VG = 0.45 V at every corner,
        but the macro runs VG at 0.15 to 0.31 V at slow and 0.60 to 0.76 V at fast, where the
@@ -304,3 +315,43 @@ and reported W1 to W6. L1 to L5 came from drawing and extracting the core and fr
      - Quality
      - Not done: a small set-point step with the overshoot printed at every corner.
      - Listed in ``signoff/pending``.
+   * - L1
+     - Extraction put 353 fF (BP) and 333 fF (BN) of wiring on the bank nodes against the 80 fF
+       estimated. With the fixed MIMs at 14.7 um, code 255 at fast read 5.840 GHz on the
+       extracted core (5 ps bench), under the 5.85 GHz limit.
+     - Locked row missed
+     - Fixed MIMs at 10 um. On the extracted core code 255 reads 6.237 GHz at fast and
+       6.042 GHz at ff with wcs passives, and code 0 reads 4.777 GHz at slow and 4.904 GHz at ss
+       with bcs passives. Runs at 11 and 12 um gave 5.967 and 5.888 GHz at ff/wcs.
+     - ``coverage_low`` and ``coverage_high`` on the extracted core; ``make crossings`` (core at
+       ss_bcs and ff_wcs), figures in ``doc/notes/core-results.md``.
+   * - L2
+     - Magic writes every finger as a transistor (1504 in the core against 660 in the
+       schematic), so a core bench run on the extracted core took 27 to 31 minutes of wall time
+       in a full run, against the 12 minutes allowed.
+     - Run time
+     - KLU in both configurations (17 % less CPU, same iterations). Merging the fingers into one
+       device each was tried and dropped, because the kit's model then gives 2.8 to 5.7 % less
+       tank capacitance. The budget is still missed.
+     - ``doc/notes/core-extracted-runtime.md``.
+   * - L3
+     - Once the benches simulate the extracted core, a column-line fault planted in the
+       schematic alone no longer changes what the sweep simulates.
+     - Fault not caught
+     - The patch ties unit 10 to the wrong column line in both ``cells/core.spice`` and the
+       layout script, and the fault rebuilds the layout.
+     - Planted fault ``core_column_line`` (fails ``step_min``).
+   * - L4
+     - A tank-line via left out of the layout must not pass.
+     - Fault not caught
+     - LVS of the core compares the extraction with the schematic.
+     - Planted fault ``core_tank_via`` in ``signoff/core.toml`` (fails ``lvs``).
+   * - L5
+     - The sweep takes each cell's capacitance from its schematic and the extracted bank wiring
+       as one capacitance fitted at codes 0 and 255 (223 to 238 fF a side). Its band reads about
+       1 % low at code 0 and 1.4 to 1.8 % high at code 255 against the core bench on the
+       extracted core, and 100 to 116 MHz above its own driven core at code 255.
+     - Accuracy of the steps
+     - None. The span is about 2.5 % wider than the core bench's, so the largest step reads a
+       little high and the smallest a little high too; both keep their margin.
+     - ``sweep`` bench, ``check*_mhz`` figures; ``doc/notes/sweep.md``.

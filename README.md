@@ -71,14 +71,20 @@ counter built for co-simulation):
     make main     # whole macro at typical, code 128: frequency, count and power
     make test     # tests of meas/, then signoff run on every configuration in signoff/
 
-`make cv` runs the unit-cell C-V bench at typical. CI runs `.ci/run`, which installs what the
-checks use, calls `make test` and prints `signoff/pending`.
+`make layout` draws the tank core with Magic from `layout/core.tcl` into `build/layout/core.gds`
+(a few seconds), and `make test` builds it first. `make layout-png` redraws the picture in
+`doc/img`. `make cv` runs the unit-cell C-V bench at typical, and `make converge` and `make
+crossings` run the frequency-step check and the crossing runs, which are not part of CI. CI runs
+`.ci/run`, which checks for the tools (ngspice, Icarus Verilog, Magic, `signoff` and KLayout's
+Python module), calls `make test` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches
 of `signoff/anavarlc.toml` at the typical, slow and fast corners of the specification and holds
-every figure to the locked limits in `signoff/anavarlc.limits.toml`. Its last line is the verdict,
+every figure to the locked limits in `signoff/anavarlc.limits.toml`. Every bench simulates the
+drawn core through its extraction, and `signoff/core.toml` holds the core's DRC, LVS and one row
+on the core alone. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, with its reason and best figure.
 
@@ -87,6 +93,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `anavarlc.spice` joins them with the macro's ports |
+| layout/ | the tank core's Magic script and the GDS post-processing |
 | benches/ | plain ngspice decks |
 | meas/ | Python measurements used by the benches' posts |
 | rtl/ | the counter and its self-checking testbench |

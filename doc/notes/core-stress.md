@@ -117,3 +117,11 @@ short of the plan's 6.03 GHz at that crossing, before any extraction. Coverage c
 the stress row is missed with or without the lift (1.505 to 1.55 V with it, 1.62 to 1.64 V
 without), so `vb_buf` is back at VB = VDD - Vsg - Vgs. The row stays open with its three
 attempts: the bias-free limiter (kept), the raised VB of revision D, and this lift.
+
+## On the extracted core
+
+With the core drawn and the fixed MIMs at 10 um, the full sign-off run reads 1.61 to 1.63 V
+after the step from code 0 to 255 at the three corners and 1.39 to 1.46 V in the runs that start
+at code 255 and step down. At ss with bcs passives it reads 1.61 V. The extraction changed
+nothing in the mechanism, and no fourth attempt was made, so the row stays in `signoff/pending`
+with the best figure of the third attempt.
