@@ -327,8 +327,8 @@ and reported W1 to W6. L1 to L5 came from drawing and extracting the core and fr
        ss_bcs and ff_wcs), figures in ``doc/notes/core-results.md``.
    * - L2
      - Magic writes every finger as a transistor (1504 in the core against 660 in the
-       schematic), so a core bench run on the extracted core took 27 to 31 minutes of wall time
-       in a full run, against the 12 minutes allowed.
+       schematic), so a core bench run on the extracted core took 18 to 21 minutes with a CPU of
+       its own in the full run, against the 12 minutes allowed.
      - Run time
      - KLU in both configurations (17 % less CPU, same iterations). Merging the fingers into one
        device each was tried and dropped, because the kit's model then gives 2.8 to 5.7 % less
@@ -339,7 +339,10 @@ and reported W1 to W6. L1 to L5 came from drawing and extracting the core and fr
        schematic alone no longer changes what the sweep simulates.
      - Fault not caught
      - The patch ties unit 10 to the wrong column line in both ``cells/core.spice`` and the
-       layout script, and the fault rebuilds the layout.
+       layout script, and the fault rebuilds the layout. Units 10 and 11 are then
+       interchangeable and the extraction names neither K net, so the sweep finds unnamed
+       control nets by their varactor fingers. The patched copy reads step_min -12.85 MHz at
+       tt.
      - Planted fault ``core_column_line`` (fails ``step_min``).
    * - L4
      - A tank-line via left out of the layout must not pass.

@@ -208,6 +208,45 @@ def core_net(netlist, name, core="xcore"):
     raise SweepError(f"core has neither an instance {cell} nor a net {flat}")
 
 
+def control_nets(netlist, cells, core="xcore"):
+    """Control node K of every cell, named where the netlist names it.
+
+    In a flat extraction a net is named after the schematic only where the match pairs it
+    uniquely. Two cells on the same row and column lines are interchangeable, so their K nets
+    keep the extractor's names. They are found here as the nets that are drain, source and bulk
+    of varactor fingers gated by BP, and given to the unnamed cells of the same finger count in
+    name order. Interchangeable cells switch together at every code, so the order does not change
+    the bank.
+    """
+    nets, missing = {}, []
+    for cell in cells:
+        try:
+            nets[cell] = core_net(netlist, f"{cell}/k", core)
+        except SweepError:
+            missing.append(cell)
+    if not missing:
+        return nets
+    body = subckt_body(netlist, "core").lower()
+    fingers = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].startswith("x") and fields[2] == "bp" \
+                and fields[1] == fields[3] == fields[4]:
+            fingers[fields[1]] = fingers.get(fields[1], 0) + 1
+    named = {net.split(".", 1)[1] for net in nets.values()}
+    spare = sorted(net for net in fingers if net not in named)
+    expected = {"xhalf": 2, "xquarter": 1}
+    for cell in missing:
+        count = expected.get(cell, 4)
+        match = [net for net in spare if fingers[net] == count]
+        if not match:
+            raise SweepError(f"core has neither an instance {cell} nor a net {cell}_k, and no "
+                             f"unnamed varactor net of {count} fingers is left")
+        nets[cell] = f"{core}.{match[0]}"
+        spare.remove(match[0])
+    return nets
+
+
 def by_code(table, names, path):
     """Columns of a DC pass in Gray order, reordered by code."""
     index = np.round(column(table, "v-sweep", path)).astype(int)
@@ -456,7 +495,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     l_diff, r_diff = coil_values(netlist)
-    nets = {cell: core_net(netlist, f"{cell}/k") for cell in CELLS}
+    nets = control_nets(netlist, CELLS)
     bank_nets = [core_net(netlist, "bp"), core_net(netlist, "bn")]
     cpu = {}
 

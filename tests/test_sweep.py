@@ -214,6 +214,38 @@ def test_netlist_reading():
         sweep.spice_number("abc")
 
 
+def flat_core(unnamed=("xu10", "xu11")):
+    """A flat core with four varactor fingers a unit, two on the half and one on the quarter,
+    where the cells in unnamed have K nets named by the extractor."""
+    lines = [".subckt core P N BP BN VDD VSS"]
+    for index, cell in enumerate(sweep.CELLS):
+        net = f"well_{index}" if cell in unnamed else f"{cell}_k"
+        count = {"xhalf": 2, "xquarter": 1}.get(cell, 4)
+        for finger in range(count):
+            lines.append(f"X{cell}{finger} {net} bp {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
+            lines.append(f"Y{cell}{finger} {net} bn {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
+    lines.append(".ends core")
+    return "\n".join(lines) + "\n"
+
+
+def test_control_nets_named_and_interchangeable():
+    nets = sweep.control_nets(flat_core(()), sweep.CELLS)
+    assert nets["xu10"] == "xcore.xu10_k" and nets["xquarter"] == "xcore.xquarter_k"
+    nets = sweep.control_nets(flat_core(), sweep.CELLS)
+    assert {nets["xu10"], nets["xu11"]} == {"xcore.well_10", "xcore.well_11"}
+    assert nets["xu12"] == "xcore.xu12_k"
+
+
+def test_control_nets_never_take_a_cell_of_another_size():
+    nets = sweep.control_nets(flat_core(("xu3", "xhalf")), sweep.CELLS)
+    assert nets["xhalf"] == "xcore.well_64" and nets["xu3"] == "xcore.well_3"
+
+
+def test_control_nets_missing_fail():
+    with pytest.raises(sweep.SweepError):
+        sweep.control_nets(flat_core(("xu10",)).replace("well_10", "xu9_k"), sweep.CELLS)
+
+
 def cell_tables(high=33e-15, low=10e-15):
     """Drive currents of every cell as ngspice reports them: a source's branch current flows
     into its positive node, so it is minus the cell's current."""

@@ -25,25 +25,27 @@ production tester reads the frequency as a number.
 
 ## Results
 
-Every figure below comes from the schematic, with every block on transistors and estimated wire
-loads, in one `signoff run signoff/anavarlc.toml` over the typical, slow and fast corners. None
-comes from an extracted layout or a model yet. Worst is the worst value over the corners and the
-row's `at` values, and Where names the run that gave it.
+The figures below come from one `signoff run signoff/anavarlc.toml` over the typical, slow and
+fast corners (commit 1ca4b45). The core, start-up, loop, stress and sweep rows simulate the
+drawn core through its Magic extraction, with every other block on the schematic with estimated
+wire loads. The test-mode and test-path rows include the extracted core where the bench holds
+the whole macro (testmode) and are on the schematic otherwise. Worst is the worst value over the
+corners, samples and the row's `at` values, and Where names the run that gave it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| coverage_low, frequency at code 0 | at most 5.15 GHz | 4.748 GHz | fast, first_code 0 | met on the schematic; open until the core is extracted |
-| coverage_high, frequency at code 255 | at least 5.85 GHz | 6.283 GHz | fast, first_code 0 | met on the schematic; open until the core is extracted |
-| startup, to 600 mV differential | at most 30 ns | 8.50 ns | slow, first_code 0 | met on the schematic; open until the core is extracted |
-| bias_startup, gm_bias at 90 % | at most 10 ns | 9.10 ns | slow, first_code 255 | met |
-| amp_loop_stability, settling after a step | at most 30 ns | 32.5 ns | slow, first_code 255 | missed, open |
-| test_count, count error at codes 0 and 255 | within 1 count | 0.68 | fast, code 255 | met |
-| main_tt, count error at code 128 | within 1 count | -0.46 | tt, code 128 | met |
-| main, count error at code 128 | within 1 count | 0.75 | slow, code 128 | met |
-| power, test mode at typical | at most 15 mW | 8.89 mW | tt, code 0 | met |
+| coverage_low, frequency at code 0 | at most 5.15 GHz | 4.850 GHz | fast, first_code 0 (extracted) | met |
+| coverage_high, frequency at code 255 | at least 5.85 GHz | 6.236 GHz | fast, first_code 0 (extracted) | met |
+| step_min, smallest step, 5 samples | at least 2 MHz | 3.40 MHz | fast, sample 4 (extracted bank wiring) | met |
+| step_max, largest step, 5 samples | at most 15 MHz | 13.06 MHz | slow, sample 5 (extracted bank wiring) | met |
+| startup, to 600 mV differential | at most 30 ns | 3.46 ns | slow, first_code 255 (extracted) | met |
+| bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 255 (extracted) | met |
+| amp_loop_stability, settling after a step | at most 30 ns | 14.9 ns | slow, first_code 0 (extracted) | met |
+| test_count, count error at codes 0 and 255 | within 1 count | 0.52 | tt, code 255 (extracted core) | met |
+| main_tt and main, count error at code 128 | within 1 count | -0.71 | tt, code 128 (extracted core) | met |
+| power, test mode at typical | at most 15 mW | 9.29 mW | tt, code 0 (extracted core) | met |
 | counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
-| tuning_range (stretch) | at least 30 % | 30.5 % | tt | met on the schematic |
-| step_min, step_max | 2 to 15 MHz | | | not measured, the sweep bench is not built yet |
+| tuning_range (stretch) | at least 30 % | 27.9 % | tt (extracted) | missed, printed only |
 | phase_noise, model_agreement | -110 dBc/Hz, 1.5 % | | | not measured, the model is not built yet |
 | flow_* (counter timing and routing) | slack >= 0, no violations | | | not measured, the flow is not built yet |
 
@@ -51,12 +53,25 @@ The project adds rows of its own for what the design review asks the benches to 
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| stress, peak device voltage from power-up | at most 1.5 V | 1.641 V | slow, first_code 0 | missed, open |
-| bias_alone, gm_bias alone from zero current | at most 10 ns | 9.41 ns | slow | met |
-| encoder_logic, wrong encoder outputs | 0 | 0 | every corner | met |
-| divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16 | every corner | met |
-| testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.19 uA | fast | met |
-| mode_input, divider input capacitance change | within 1 fF | -0.23 fF | fast | met |
+| stress, peak device voltage from power-up | at most 1.5 V | 1.628 V | tt, first_code 0 (extracted) | missed, open |
+| swing_code0, regulated swing at code 0 | 0.7 to 0.9 V | 0.698 V | slow, first_code 0 (extracted) | missed, open |
+| swing_code255, regulated swing at code 255 | 0.7 to 0.9 V | 0.943 V | fast, first_code 255 (extracted) | missed, open |
+| setpoint, amp_loop against a driven tank, 5 samples | 0.7 to 0.9 V | 0.722 V | slow, sample 2 (schematic) | met |
+| bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
+| encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
+| divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic) | met |
+| testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
+| mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
+
+`signoff/core.toml` signs off the drawn core alone: DRC clean, LVS matched, and the tank with
+the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast) in the same commit's run, with SIGNOFF
+PASS. Its planted via fault is caught by LVS, and the macro's planted faults (gm_bias start-up,
+counter window) are caught in the run above. The column-line fault is caught by step_min
+(-12.85 MHz at tt in a separate `signoff sim` of the patched copy), after a change to the sweep
+that the run above did not yet hold. The run above judged divider_sweep at typical only, because
+the row named no corners; with tt, slow and fast named, `signoff sim` of the row at slow and fast
+gave 0.023 to 0.044 cycles over 20 runs.
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it.
 The datasheet is `doc/datasheet.md`, and the design review and its coverage are in

@@ -53,34 +53,42 @@ their worst case, 1.08 V, -40 C) and fast (ff, best case, 1.32 V, 85 C).
 
 ## Performance
 
+The figures come from the sign-off run of commit 1ca4b45 (`signoff run signoff/anavarlc.toml`).
+The frequency, start-up, settling, swing and stress rows simulate the drawn core through its
+extraction with every other block on the schematic, and the test-mode rows hold the whole macro
+with the extracted core. The test-path rows are on the schematic.
+
 | Parameter | Slow | Typical | Fast | Limit | Unit |
 |---|---|---|---|---|---|
-| Frequency at code 0 | 4.638 | 4.695 | 4.748 | at most 5.15 | GHz |
-| Frequency at code 255 | 6.370 | 6.383 | 6.283 | at least 5.85 | GHz |
-| Tuning range | | 30.5 | | 30 (stretch) | % |
-| Start-up to 600 mV differential, worst code | 8.5 | 4.2 | 3.3 | at most 30 | ns |
-| gm_bias at 90 %, in the core bench | 9.1 | 5.0 | 2.4 | at most 10 | ns |
-| Amplitude settling after a 0 to 255 or 255 to 0 step | 32.5 | 11.7 | 9.0 | at most 30 | ns |
-| Peak device voltage from power-up | 1.64 | 1.64 | 1.62 | at most 1.5 | V |
-| Test-mode count error at code 0, 128, 255 | -0.19 to 0.75 | -0.46 to 0.52 | 0.26 to 0.68 | within 1 | counts |
-| Power in test mode, code 0 / 255 | 5.90 / 4.84 | 8.89 / 7.04 | 12.61 / 10.77 | 15 at typical | mW |
-| Test path current with TEST_EN = 0 | | | 0.19 | at most 1 | uA |
-| Divider input capacitance, TEST_EN 1 less 0 | 0.03 | -0.11 | -0.23 | within 1 | fF |
+| Frequency at code 0 | 4.776 | 4.814 | 4.850 | at most 5.15 | GHz |
+| Frequency at code 255 | 6.415 | 6.374 | 6.236 | at least 5.85 | GHz |
+| Tuning range | | 27.9 | | 30 (stretch) | % |
+| Largest step, 5 mismatch samples | 13.06 | 12.37 | 10.84 | at most 15 | MHz |
+| Smallest step, 5 mismatch samples | 3.77 | 3.64 | 3.40 | at least 2 | MHz |
+| Start-up to 600 mV differential, worst code | 3.46 | 1.78 | 1.47 | at most 30 | ns |
+| gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.03 | at most 10 | ns |
+| Amplitude settling after a 0 to 255 or 255 to 0 step | 14.9 | 8.4 | 6.7 | at most 30 | ns |
+| Differential peak swing, code 0 / 255 | 0.698 / 0.743 | 0.816 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V |
+| Peak device voltage from power-up | 1.62 | 1.63 | 1.61 | at most 1.5 | V |
+| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.52 | -0.08 to 0.36 | within 1 | counts |
+| Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW |
+| Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA |
 
-Two figures miss their limits, and both are listed as open in `signoff/pending`. The envelope
-takes 32.5 ns to settle after the step from code 255 to code 0 at the slow corner. The largest
-device voltage is 1.64 V, reached at power-up at code 0 and by the varactors that stay at high
-capacitance just after a step to code 255 (see the design notes on core stress).
+Three figures miss their limits, and each is listed as open in `signoff/pending`. The largest
+device voltage is 1.63 V, reached by the varactors that stay at high capacitance just after a
+step from code 0 to code 255 (see the design notes on core stress). The regulated swing falls
+just under 0.7 V at slow, code 0, and rises over 0.9 V at fast, code 255, because the amplitude
+loop's OTA has too little gain to hold it against the top source's gate (design review W2).
 
-Steps between codes, monotonicity under mismatch, phase noise and the model's agreement are not
-measured yet, because the sweep bench and the Verilog-A model are not built yet.
+Phase noise and the model's agreement are not measured yet, because the Verilog-A model is not
+built yet. The plots below are from the schematic's first cut and have not been redrawn.
 
 ![Envelope of the core bench](img/core_envelope.png)
 
 The plot shows the differential peak of the tank in the core bench at the three corners: power-up
 at code 0, a step to code 255 50 ns after the ramp and TEST_EN raised 61 ns later. The swing settles near
-0.65 V at slow, 0.8 V at typical and 0.9 V at fast. It is drawn by `doc/plots.py` from the same
-run as the table.
+0.65 V at slow, 0.8 V at typical and 0.9 V at fast. It is drawn by `doc/plots.py` from the first
+cut's sign-off run on the schematic, not from the run of the table above.
 
 ![Start-up at typical](img/core_startup.png)
 

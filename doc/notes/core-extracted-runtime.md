@@ -1,8 +1,9 @@
 # Run time on the extracted core
 
-The extracted core simulates about 1.6 times slower than the schematic core. A core bench run
-took 26 to 29 minutes of wall time (about 24 CPU-minutes) with six runs and the sweep sharing the
-eight cores, against the 12 minutes that we allowed it. The testmode bench is longer (163 ns
+The extracted core simulates about 1.6 times slower than the schematic core. In the sign-off run
+of revision G a core bench run took 18 to 21 minutes with a CPU of its own (eight runs on eight
+cores), against the 12 minutes that we allowed it, and 26 to 29 minutes when development runs
+shared the machine as well. The testmode bench is longer (163 ns
 against 125 ns) and costs more again.
 
 ## Cause

@@ -1,6 +1,7 @@
-# Core results on the schematic
+# Core results
 
-Every figure here comes from the `core` bench on the schematic, run with `signoff sim` in a
+The sections up to Revision F are on the schematic; the sections Extracted core and Revision G
+are on the extracted core, and say so in each table. Up to Revision F every figure comes from the `core` bench on the schematic, run with `signoff sim` in a
 development configuration, one first_code per run. That configuration includes a development top
 level with the same subcircuit name and ports as the macro. It holds coil, core, amp_loop, gm_bias
 and vb_buf, a behavioural stand-in for the encoder (bench-side sources that decode D[7:0] through
@@ -198,3 +199,46 @@ The loop now settles within 15 ns at every corner, steps both ways, against 32.5
 revision B. gm_bias reaches 90 % within 1.9 ns. The frequencies are about 0.7 % above those of
 revision B at tt because they are now converged, and code 255 is 60 to 90 MHz lower because of
 VB's lift. A core run took 14 to 15 minutes of one CPU under a load of eight.
+
+## Revision G: the band re-centred on the extracted core
+
+Revision G is F with the fixed MIMs cut from 14.7 um to 10 um square (`XcFixP`, `XcFixN` and
+`fix_side` in the layout script), to take back what extraction cost at the top of the band. The
+size was chosen from extracted runs of the core bench at the two crossings that decide coverage,
+fast transistors with wcs passives at code 255 and slow with bcs at code 0, and from the sweep at
+slow for the largest step. Each is `signoff sim` in a copy of the project with the MIMs at that
+size (`--corner fast --at first_code=0`, `signoff/dev/crossings.toml core --corner ff_wcs --at
+first_code=255` and `--corner ss_bcs --at first_code=0`, `sweep --corner slow --samples 0`). The
+10 um row's fast figures and largest step come from the sign-off run below instead.
+
+| Fixed MIMs | fast, code 0 / 255 (GHz) | ff_wcs, code 255 (GHz) | ss_bcs, code 0 (GHz) | Largest step at slow (MHz) |
+|---|---|---|---|---|
+| 12 um | 4.783 / 6.097 | 5.888 | 4.833 | 11.90 |
+| 11 um | 4.818 / 6.169 | 5.967 | 4.870 | 12.46 |
+| 10 um | 4.850 / 6.236 | 6.042 | 4.904 | 13.03 to 13.06 (5 samples) |
+
+At 10 um code 255 keeps 3.3 % over 5.85 GHz at ff_wcs and code 0 keeps 4.8 % under 5.15 GHz at
+ss_bcs, which meets the 3 % that the plan asks for at both crossings. The largest step keeps 13 %
+under its 15 MHz limit. The swing at ff_wcs is 0.97 V at code 0 and 1.03 V at code 255 and at
+ss_bcs 0.62 V and 0.66 V, and the stress figure there is 1.44 and 1.61 V.
+
+The sign-off run of revision G (`signoff run signoff/anavarlc.toml`, commit 1ca4b45, the
+extracted core with every other block on the schematic) gives the figures below. It also holds
+the test path's wire loads and second divider and gm_bias's 1 um sense device, which moved
+t_bias by 0.1 to 0.4 ns. Each core run took 18 to 21 minutes of wall time, one CPU each with
+eight runs at once.
+
+| Run | f code 0 (GHz) | f code 255 (GHz) | Range (%) | Swing 0 / 255 (V) | t_start (ns) | t_bias (ns) | Settle (ns) | stress_v (V) | Margin | Supply 0 / 255 (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 4.814 | 6.374 | 27.9 | 0.82 / 0.86 | 1.59 | 1.45 | 8.4 | 1.628 | 2.32 | 6.21 / 4.65 |
+| tt, 255 | 4.814 | 6.374 | 27.9 | 0.82 / 0.86 | 1.78 | 1.45 | 7.3 | 1.420 | 2.32 | 6.21 / 4.65 |
+| slow, 0 | 4.776 | 6.415 | 29.3 | 0.698 / 0.74 | 3.08 | 2.25 | 14.9 | 1.623 | 1.85 | 4.74 / 3.23 |
+| slow, 255 | 4.776 | 6.415 | 29.3 | 0.699 / 0.74 | 3.46 | 2.25 | 10.0 | 1.389 | 1.85 | 4.73 / 3.24 |
+| fast, 0 | 4.850 | 6.236 | 25.0 | 0.90 / 0.943 | 1.47 | 1.02 | 6.7 | 1.613 | 2.63 | 8.05 / 6.69 |
+| fast, 255 | 4.850 | 6.236 | 25.0 | 0.90 / 0.943 | 1.31 | 1.03 | 5.7 | 1.414 | 2.63 | 8.05 / 6.69 |
+
+Coverage holds with 6.6 % (code 255 at fast) and 5.8 % (code 0 at fast) to spare at the three
+corners. The tuning range at typical is 27.9 %, under the 30 % stretch row, because the bank
+lines' wiring weighs on the varactors' low state. The swing misses the project's 0.7 to 0.9 V at
+slow, code 0 (0.698 V) and at fast, code 255 (0.943 V), and the stress row stays missed. The core
+current at typical, code 0, is 6.2 mA against the 4.5 mA budget.

@@ -58,9 +58,32 @@ The decks reach two kinds of core nets, BP and BN of the core and K of every cel
 An extracted core is flat and its net reads `xu10_k`, so the name becomes `xcore.xu10_k`. BP and
 BN must keep their labels in the layout.
 
-## Results
+## Results on the extracted core
 
-All figures are from the schematic with estimated wire loads, none from an extracted layout.
+Once the core was drawn, the sweep reads the extracted core through `$SIGNOFF_NETLIST`. The
+extraction is flat, so the bench now lists `var_unit`, `var_half` and `var_quarter` among its
+cells and measures each cell on its schematic, while the decoders, the bank wiring and the fixed
+part come from the extracted core. The figures below are from the sign-off run of revision G
+(`signoff run signoff/anavarlc.toml`, commit 1ca4b45, fixed MIMs at 10 um), 5 mismatch samples a
+corner.
+
+| Corner | step_min (MHz) | step_max (MHz) | f0 (GHz) | f128 (GHz) | f255 (GHz) | check 0 / 128 / 255 (MHz) | Bank lines (fF) | CPU a sample (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.64 to 3.71 | 12.35 to 12.37 | 4.764 to 4.765 | 5.370 to 5.372 | 6.466 to 6.472 | -35 / -2 to 0 / +112 to +114 | 227 | 99 to 111 |
+| slow | 3.77 to 3.84 | 13.03 to 13.06 | 4.727 to 4.728 | 5.356 to 5.358 | 6.506 to 6.509 | -35 / -2 to 0 / +114 to +115 | 238 | 110 to 117 |
+| fast | 3.40 to 3.47 | 10.76 to 10.84 | 4.808 | 5.368 to 5.371 | 6.347 to 6.355 | -34 / -2 to -1 / +100 to +102 | 223 | 89 to 98 |
+
+Both rows hold at every corner. Against the core bench on the same extracted core (same run) the
+sweep reads about 1 % low at code 0 (4.765 against 4.814 GHz at tt) and 1.4 to 1.8 % high at
+code 255 (6.47 against 6.37 GHz at tt), because one bank-line capacitance fitted at codes 0 and 255
+does not hold at both ends. Its span is therefore about 2.5 % wider than the core bench's, and
+both step figures read a little high. A sample takes 90 to 117 CPU-seconds, over the 90 s aimed
+for, most of it in the decoders' DC pass over the extracted core (see the note on run time on the
+extracted core).
+
+## Results on the schematic
+
+All figures in this section are from the schematic with estimated wire loads, before the core was drawn.
 The mismatch figures come from one run, `signoff run` of a development configuration that holds
 only this bench and the column-line fault with the locked limits (`--only faults`, `-j 2`). Its
 clean pass ran the rows step_min and step_max over 5 samples at each corner, and both passed.
@@ -162,10 +185,18 @@ CPU-minutes in CI.
 
 ## Planted fault
 
-`tests/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, so it
-switches with unit 11. Codes 44 to 47 then repeat the bank of codes 40 to 43. The run above caught
-it on step_min at every one of its 15 samples, with step_min from -13.16 to -12.06 MHz (from code
-43 to 44) and step_max from 20.32 to 22.24 MHz (from code 47 to 48).
+`tests/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, in the
+schematic and in the layout script alike, so it switches with unit 11. Codes 44 to 47 then repeat
+the bank of codes 40 to 43. On the schematic core the first sign-off run caught it on step_min at
+every one of its 15 samples, with step_min from -13.16 to -12.06 MHz (from code 43 to 44) and
+step_max from 20.32 to 22.24 MHz (from code 47 to 48).
+
+On the extracted core units 10 and 11 become interchangeable, so the match names neither K net
+and the first extracted fault run stopped on a missing net. `control_nets` in `meas/sweep.py`
+now finds such nets as the drain, source and bulk of varactor fingers gated by BP and gives them
+to the unnamed cells of the same finger count. `signoff sim signoff/anavarlc.toml sweep --corner
+tt --samples 0` on a copy with the patch applied then gave step_min -12.85 MHz and step_max
+21.75 MHz.
 
 ## Problems met
 
