@@ -3,8 +3,8 @@
 The extracted core simulates about 1.6 times slower than the schematic core. In the sign-off run
 of revision G a core bench run took 18 to 21 minutes with a CPU of its own (eight runs on eight
 cores), against the 12 minutes that we allowed it, and 26 to 29 minutes when development runs
-shared the machine as well. The testmode bench is longer (163 ns
-against 125 ns) and costs more again.
+shared the machine as well. The testmode bench, 163 ns of the whole
+macro, took 16 to 17 minutes a run in the same sign-off run.
 
 ## Cause
 

@@ -53,9 +53,16 @@ code 255 at least 6.03 GHz.
 | ss_bcs | first_code 0, VB lifted | 4.846 | 6.698 | 0.61 / 0.67 | 7.53 | 11.7 | 1.551 |
 | ff_wcs | first_code 255, VB lifted | 4.623 | 5.888 | 0.97 / 1.04 | 2.56 | 6.6 | 1.398 |
 | ff_wcs | first_code 255, as committed | 4.612 | 6.022 | 0.96 / 1.03 | 2.55 | 6.5 | 1.455 |
+| ss_bcs | first_code 0, extracted core, fixed MIMs 10 um | 4.904 | 6.561 | 0.62 / 0.66 | 3.42 | 12.2 | 1.607 |
+| ff_wcs | first_code 255, extracted core, fixed MIMs 10 um | 4.723 | 6.042 | 0.97 / 1.03 | 1.44 | 6.7 | 1.440 |
 
 Code 0 keeps 6 % at ss_bcs. Code 255 at ff_wcs missed the plan's 6.03 GHz with VB lifted by 0.1 V,
 so the lift was taken back (see the stress note), which gives 6.022 GHz there, 2.9 % over the
 limit on the schematic. The swing at ff_wcs, 1.04 V at code 255, is
 above the plan's 0.9 V and pushes the low-capacitance state toward accumulation, and the swing at
 ss_bcs, 0.61 V at code 0, is close to the 0.6 V that start-up is timed to.
+
+On the extracted core (revision G, fixed MIMs cut to 10 um to take back what the bank wiring
+cost, see the core results note) code 0 keeps 4.8 % at ss_bcs and code 255 keeps 3.3 % at ff_wcs,
+so both meet the plan's 3 %. These two runs are `signoff sim signoff/dev/crossings.toml core` in
+a copy of commit fe12aee, which has the same core cells as the sign-off run of revision G.
