@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases through it at the worst corner and reported only faults they could show. The table
-keeps each finding with its failing case, how serious it is, what the plan does about it, and the
+The plan had an independent review before any design work, kept apart from its drafting. It
+worked concrete cases through the plan at the worst corner and reported only faults it could
+show. The table keeps each finding with its failing case, how serious it is, what the plan does about it, and the
 test or run in this project that covers it. A second round read the revised plan and added S1 and
 S2. Where the covering test is not built yet, the row says so and the item stands in
 ``signoff/pending``.
@@ -248,9 +248,9 @@ Review of the repairs and the drawn core
 ----------------------------------------
 
 The repairs that changed the architecture (the second CML divider, the PMOS-input OTA with its
-set point on the reference follower's source, and gm_bias's start-up device) were read by one
-reviewer who had no part in them. It worked the worst cases through schematic runs of its own
-and reported W1 to W6. L1 to L5 came from drawing and extracting the core and from the sweep.
+set point on the reference follower's source, and gm_bias's start-up device) had a review of
+their own, kept apart from their design. It worked the worst cases through schematic runs of its
+own and reported W1 to W6. L1 to L5 came from drawing and extracting the core and from the sweep.
 
 .. list-table::
    :header-rows: 1

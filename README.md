@@ -26,11 +26,12 @@ production tester reads the frequency as a number.
 ## Results
 
 The figures below come from one `signoff run signoff/anavarlc.toml` over the typical, slow and
-fast corners (commit 1ca4b45). The core, start-up, loop, stress and sweep rows simulate the
-drawn core through its Magic extraction, with every other block on the schematic with estimated
-wire loads. The test-mode and test-path rows include the extracted core where the bench holds
-the whole macro (testmode) and are on the schematic otherwise. Worst is the worst value over the
-corners, samples and the row's `at` values, and Where names the run that gave it.
+fast corners (commit 1ca4b45), and the CI runs of the two commits after it gave the same
+figures. The core, start-up, loop, stress and sweep rows simulate the drawn core through its
+Magic extraction, with every other block on the schematic with estimated wire loads. The
+test-mode rows hold the whole macro with the extracted core, and the test-path rows are on the
+schematic. Worst is the worst value over the corners, samples and the row's `at` values, and
+Where names the run that gave it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,18 +61,17 @@ The project adds rows of its own for what the design review asks the benches to 
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
 | divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
-| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic, CI run) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 
 `signoff/core.toml` signs off the drawn core alone: DRC clean, LVS matched, and the tank with
 the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast) in the same commit's run, with SIGNOFF
-PASS. Its planted via fault is caught by LVS, and the macro's planted faults (gm_bias start-up,
-counter window) are caught in the run above. The column-line fault is caught by step_min
-(-12.85 MHz at tt in a separate `signoff sim` of the patched copy), after a change to the sweep
-that the run above did not yet hold. The run above judged divider_sweep at typical only, because
-the row named no corners; with tt, slow and fast named, `signoff sim` of the row at slow and fast
-gave 0.023 to 0.044 cycles over 20 runs.
+PASS. Its planted via fault is caught by LVS. The macro's three planted faults (gm_bias
+start-up, counter window, column line) are caught in the CI runs. The column line is caught by
+step_min after the sweep learned to find the control nets that the extraction leaves unnamed,
+which the run of 1ca4b45 did not yet hold, and divider_sweep, which that run judged at typical
+only, is judged at tt, slow and fast since (worst 0.044 cycles at slow).
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it.
 The datasheet is `doc/datasheet.md`, and the design review and its coverage are in

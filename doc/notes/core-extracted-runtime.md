@@ -40,5 +40,6 @@ figure here comes from it. The difference is a measure of how far the kit's mode
 layout's capacitance open, and it is about the size of the margin at the ff/wcs crossing.
 
 Runs: `ngspice` on copies of the core bench deck of the ff/wcs crossing run (first code 255, fixed
-MIMs at 11 um) cut to 6 ns, and on the sweep's `core.sp` and `decoders.sp` of the slow run with the
-same MIMs, each once with Magic's core and once with the merged core.
+MIMs at 11 um) cut to 6 ns, once with Sparse 1.3, once with KLU and once with KLU on the merged
+core; the sweep's `core.sp` of the slow run with the same MIMs, once with Magic's core and once
+with the merged core; and its `decoders.sp`, once with Sparse 1.3 and once with KLU.

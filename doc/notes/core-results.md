@@ -1,7 +1,8 @@
 # Core results
 
-The sections up to Revision F are on the schematic; the sections Extracted core and Revision G
-are on the extracted core, and say so in each table. Up to Revision F every figure comes from the `core` bench on the schematic, run with `signoff sim` in a
+The sections Extracted core and Revision G are on the extracted core and say so in each table.
+In every other section each figure comes from the `core` bench on the schematic, run with
+`signoff sim` in a
 development configuration, one first_code per run. That configuration includes a development top
 level with the same subcircuit name and ports as the macro. It holds coil, core, amp_loop, gm_bias
 and vb_buf, a behavioural stand-in for the encoder (bench-side sources that decode D[7:0] through

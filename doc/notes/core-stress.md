@@ -121,7 +121,7 @@ attempts: the bias-free limiter (kept), the raised VB of revision D, and this li
 ## On the extracted core
 
 With the core drawn and the fixed MIMs at 10 um, the full sign-off run reads 1.61 to 1.63 V
-after the step from code 0 to 255 at the three corners and 1.39 to 1.46 V in the runs that start
+after the step from code 0 to 255 at the three corners and 1.39 to 1.42 V in the runs that start
 at code 255 and step down. At ss with bcs passives it reads 1.61 V. The extraction changed
 nothing in the mechanism, and no fourth attempt was made, so the row stays in `signoff/pending`
 with the best figure of the third attempt.

@@ -77,7 +77,7 @@ Both rows hold at every corner. Against the core bench on the same extracted cor
 sweep reads about 1 % low at code 0 (4.765 against 4.814 GHz at tt) and 1.4 to 1.8 % high at
 code 255 (6.47 against 6.37 GHz at tt), because one bank-line capacitance fitted at codes 0 and 255
 does not hold at both ends. Its span is therefore about 2.5 % wider than the core bench's, and
-both step figures read a little high. A sample takes 90 to 117 CPU-seconds, over the 90 s aimed
+both step figures read a little high. A sample takes 89 to 117 CPU-seconds, over the 90 s aimed
 for, most of it in the decoders' DC pass over the extracted core (see the note on run time on the
 extracted core).
 
@@ -185,7 +185,7 @@ CPU-minutes in CI.
 
 ## Planted fault
 
-`tests/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, in the
+`tests/cases/faults/core_column_line.patch` ties unit 10 to column line C4 instead of C5, in the
 schematic and in the layout script alike, so it switches with unit 11. Codes 44 to 47 then repeat
 the bank of codes 40 to 43. On the schematic core the first sign-off run caught it on step_min at
 every one of its 15 samples, with step_min from -13.16 to -12.06 MHz (from code 43 to 44) and
