@@ -73,6 +73,7 @@ with the extracted core. The test-path rows are on the schematic.
 | Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.52 | -0.08 to 0.36 | within 1 | counts |
 | Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW |
 | Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA |
+| Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF |
 
 Three figures miss their limits, and each is listed as open in `signoff/pending`. The largest
 device voltage is 1.63 V, reached by the varactors that stay at high capacitance just after a
