@@ -524,6 +524,8 @@ def main():
     freqs = tank_frequency(l_diff, c_tank, r_diff)
     step = steps(np.arange(CODES), freqs)
     worst_low, worst_high = int(np.argmin(step)), int(np.argmax(step))
+    np.savetxt(folder / "codes.txt", np.column_stack([np.arange(CODES), freqs, c_tank]),
+               fmt=["%d", "%.9e", "%.6e"], header="code frequency_hz c_tank_side_f")
 
     print(f"# CPU {sum(cpu.values()):.1f} s: "
           + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
