@@ -24,6 +24,12 @@ matrix load (the device models) took 63 of 79 CPU-seconds, at 3.3 Newton iterati
 | `klu` in the configuration's options | 65.9 s | same 5242 iterations and 1603 time points, kept |
 | parallel fingers merged into one device with `ng` | 46.6 s | tank capacitance changed, not used |
 
+The testmode deck's maximum step was also raised from 5 to 10 ps in a copy (`signoff sim
+signoff/anavarlc.toml testmode --corner tt --at code=255`, extracted core). The run took 1088 s
+against 1008 s for the same run in the clean-clone CI run of revision e59dc8c (count error
+-0.12 against 0.52), so the larger limit saved no time. The deck
+keeps 5 ps.
+
 KLU gives exactly the same iterations and time points and saves 17 %, so it is in the options of
 both configurations. In the sweep's decoder pass it took 72 s against 91 s, and the control nodes
 agreed within 1.2 uV.
