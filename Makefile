@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png main test pytest signoff cv converge crossings clean
+.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings clean
 
 all: cosim layout
 
@@ -41,6 +41,10 @@ layout-png: build/layout/core.gds
 # Whole macro at typical and code 128: frequency, count and power
 main: setup cosim
 	signoff sim signoff/anavarlc.toml testmode --corner tt --at code=128
+
+# Counter through the stock OpenROAD flow, timed at slow and fast (results in build/flow)
+flow:
+	$(PYTHON) flow/run.py
 
 test: pytest signoff
 
