@@ -34,6 +34,13 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
 
+# Van der Pol tank model for ngspice
+model: build/model/anavarlc_dco.osdi
+
+build/model/anavarlc_dco.osdi: model/anavarlc_dco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Layout picture for the docs (not part of CI)
 layout-png: build/layout/core.gds
 	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/img/core_layout.png
@@ -71,6 +78,13 @@ crossings: setup
 	  --out build/signoff/crossings-core-low
 	signoff sim signoff/dev/crossings.toml core --corner ff_wcs --at first_code=255 \
 	  --out build/signoff/crossings-core-high
+
+# The tester procedure on the van der Pol model at a few codes (not part of CI; the figures are
+# recorded in doc/tester.md). PARAMS may name a model_params.json written by the model bench.
+PARAMS ?= tests/cases/tester_demo_params.json
+.PHONY: tester-demo
+tester-demo: setup cosim build/model/anavarlc_dco.osdi
+	$(PYTHON) -m meas.tester_demo --params $(PARAMS)
 
 clean:
 	rm -rf build spec

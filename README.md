@@ -89,7 +89,9 @@ counter built for co-simulation):
 `make layout` draws the tank core with Magic from `layout/core.tcl` into `build/layout/core.gds`
 (a few seconds), and `make test` builds it first. `make layout-png` redraws the picture in
 `doc/img`. `make cv` runs the unit-cell C-V bench at typical, and `make converge` and `make
-crossings` run the frequency-step check and the crossing runs, which are not part of CI. CI runs
+crossings` run the frequency-step check and the crossing runs, which are not part of CI. The
+production test procedure is `doc/tester.md`, and `make tester-demo` runs it once on the
+Verilog-A model (not part of CI either). CI runs
 `.ci/run`, which checks for the tools (ngspice, Icarus Verilog, Magic, `signoff` and KLayout's
 Python module), calls `make test` and prints `signoff/pending`.
 

@@ -1,0 +1,205 @@
+# Production test
+
+In test mode anavarlc divides its oscillator by 16 and counts the result (DIVCLK) over a window
+of reference cycles. The tester steps D[7:0] through all 256 codes, reads one count at each,
+turns the counts into frequencies and checks that the codes cover 5.15 to 5.85 GHz with every
+step between 2 and 15 MHz. The arithmetic is in `meas/tester.py`, which the test program can
+call or copy, and `python3 -m meas.tester FILE --wsel 8` checks a file of `code count` lines.
+
+## Set-up
+
+| Pin | Tester setting |
+|---|---|
+| VDD | 1.2 V (the part is specified from 1.08 to 1.32 V) |
+| IBIAS | 50 uA sourced into the pin (40 to 60 uA allowed), compliance-limited to VDD, or switched off whenever TEST_EN is low |
+| TEST_EN | 1 for the whole test |
+| REFCLK | 50 MHz, free-running |
+| WSEL[3:0] | 8 (1000), static |
+| RST_N | low at power-up, then high |
+| START | low between readings |
+| SCK | low unless the count is shifted out |
+| D[7:0] | the code under test |
+
+IBIAS needs the compliance limit because the pin has no path to either rail once the divider's
+bias is cut, and an unlimited 50 uA source then drives it to 1.87 to 2.00 V (datasheet,
+Operating conditions), above what its devices are rated for. A missing IBIAS stops the divider,
+and every count then reads 0.
+
+The frequency is measured with TEST_EN high. Switching test mode moves the tank by at most
+2.85 MHz (datasheet, Test mode), which is less than one code step there, so a frequency read here
+is within that of the same code in normal operation.
+
+## Sequence
+
+1. Power up with TEST_EN low and RST_N low, then raise TEST_EN and turn IBIAS on.
+2. Release RST_N on a falling REFCLK edge. RST_N is asserted asynchronously and its release is
+   not synchronised inside the counter, so it must stay clear of the rising edge. DONE and COUNT
+   now read 0, which is a cheap check of the reset.
+3. Wait 1 us. The oscillator reaches its swing within 30 ns (3.46 ns worst in the sign-off run of
+   commit 1ca4b45, extracted core), and in the testmode bench DIVCLK ran steadily 3.0 to 10.6 ns
+   after a supply ramp with TEST_EN rising alongside (schematic, design note on the testmode
+   bench).
+4. For each code:
+   - Set D[7:0] and wait 100 ns. After the largest step (code 0 to 255) the swing is back within
+     5 % in at most 30 ns (14.9 ns worst in the same run), and a one-code step disturbs it far
+     less. The counter adds two more REFCLK cycles before its window opens.
+   - Raise START for at least two REFCLK cycles and drop it before DONE. START is synchronised to
+     REFCLK, the window opens on the third REFCLK edge after START is first sampled and lasts
+     4 x 2^WSEL cycles, and DONE rises two cycles after the window closes. At WSEL 8 DONE comes
+     at most 1029 REFCLK cycles (20.58 us) after START. A new START also clears DONE.
+   - Read COUNT[13:0] once DONE is high, or shift the count out on SDO (below). D[7:0] must
+     not change between START and DONE.
+5. Check the 256 readings as described under Pass limits.
+
+DONE rises on time even when DIVCLK is dead, so a part that does not oscillate reads 0 and never
+hangs the tester. COUNT holds its value until the next DONE.
+
+## Reading SDO
+
+The latched count is on SDO MSB first. When DONE rises SDO already shows COUNT[13]. The tester
+then gives 14 SCK pulses, each at least 8 REFCLK cycles high and 8 low (SCK at most REFCLK/16,
+so 320 ns a bit), and samples SDO on every rising edge. The counter moves SDO to the next bit
+within 3 REFCLK cycles of each falling SCK edge, so the bit is stable for over 100 ns before the
+next rising edge. SCK must already be low when DONE rises, because a falling edge before the
+first sample would lose the MSB. After 14 bits SDO reads 0. The shift-out takes 4.48 us.
+
+For example a count of 6099 arrives as 01011111010011 (bit 13 first).
+
+## Window and resolution
+
+One count is 16 DIVCLK input cycles over the window, so
+
+    f = 16 x COUNT / window = COUNT x 4 x f_REF / 2^WSEL
+
+and at WSEL 8 with REFCLK at 50 MHz one count is 0.78125 MHz. WSEL 9 to 15 give the same window
+as 8. The frequency scales with the tester's REFCLK, so a REFCLK 100 ppm fast reads 5.5 GHz
+0.55 MHz low, which moves the coverage figures but hardly the steps.
+
+Every reading is within one count of f x window / 16, because both window edges reach the
+DIVCLK counter through the same synchroniser. On transistors the test_count and main rows show
+this with the 4-cycle window at codes 0, 128 and 255, and the counter's own testbench checks
+the window length for every WSEL and the count at two frequencies. A step is the difference of
+two readings, so it can be off by two counts.
+
+| WSEL | Window | One count | COUNT at 5.5 GHz | Guarded step limits | START to DONE | 256 codes, COUNT |
+|---|---|---|---|---|---|---|
+| 0 | 0.08 us | 200 MHz | 27.5 | none | 0.18 us | 0.07 ms |
+| 4 | 1.28 us | 12.5 MHz | 440 | none | 1.38 us | 0.38 ms |
+| 6 | 5.12 us | 3.125 MHz | 1760 | 8.25 to 8.75 MHz | 5.22 us | 1.36 ms |
+| 7 | 10.24 us | 1.5625 MHz | 3520 | 5.125 to 11.875 MHz | 10.34 us | 2.67 ms |
+| 8 | 20.48 us | 0.78125 MHz | 7040 | 3.5625 to 13.4375 MHz | 20.58 us | 5.29 ms |
+
+The sweep time includes the 100 ns wait after each code step. Only WSEL 7 and 8 leave a usable
+band for the steps once the quantisation is guarded, and the design's steps (3.40 to 13.06 MHz,
+below) fit only WSEL 8, so we test at WSEL 8. The count saturates at 16383, which at WSEL 8 is
+12.8 GHz and cannot happen in a working part. `tester.recommended_wsel(resolution)` gives the
+shortest window for a wanted resolution.
+
+A count of 0 means that DIVCLK did not run (TEST_EN, IBIAS or a dead oscillator) and a count of
+16383 that the counter saturated. `meas/tester.py` treats both as errors rather than as
+frequencies, and so it does a code that is missing or read twice.
+
+## Pass limits
+
+The steps are taken in code order, whatever order the readings come in, so a code that lowers
+the frequency shows up as a negative step. Each reading may be one count off, and each step
+two, so the limits on the readings are tightened by that much.
+
+| Check | Specification | Guard | Limit on the readings at WSEL 8 |
+|---|---|---|---|
+| Lowest frequency | at most 5.15 GHz | 1 count | at most 5.149219 GHz (COUNT 6591) |
+| Highest frequency | at least 5.85 GHz | 1 count | at least 5.850781 GHz (COUNT 7489) |
+| Every step, in code order | 2 to 15 MHz, monotonic | 2 counts | 3.5625 to 13.4375 MHz (5 to 17 counts) |
+
+`tester.check_sweep` sorts every result into one of three classes. A reading outside the
+specification's own limits fails the part. One inside those limits but outside the guarded ones
+is marginal and fails unless it is retested. A part passes when nothing failed and nothing is
+marginal.
+
+### Marginal steps
+
+The guard costs more than the design's margin at both ends of the code range. The smallest
+steps of the design are 3.40 to 3.71 MHz, at codes 0 to 3, and the largest 10.8 to 13.06 MHz, at
+codes 251 to 254 (sweep bench, extracted core, 5 mismatch samples at each corner, sign-off run
+of commit 1ca4b45). A 3.64 MHz step is 4.66 counts, so a single pair of readings gives 3, 4, 5
+or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase at START spread evenly, that happens in
+about 38 % of the readings of such a step. Steps grow with f^3, so every step under 4.69 MHz
+(6 counts) near the bottom of the range and every step over 11.72 MHz near the top can read
+marginal, and a good part should be expected to show some marginal steps in a single sweep.
+
+We therefore retest each marginal step. Both of its codes are read 16 times, and before each
+START the tester waits the number of REFCLK cycles that `tester.retest_waits()` gives (a fixed
+list between 0 and 1023). The waits spread DIVCLK's phase at the start of the windows, so the
+mean of the 16 counts is within 0.125 count of f x window / 16 (one sigma). `tester.retest_step`
+judges the step between the two means with a guard of half a count a code, which puts the step's
+guard at over 5 sigma. The step limits then become 2.78 to 14.22 MHz at WSEL 8. A step that is
+still marginal after the retest fails the part.
+
+The waits do not spread the phase when DIVCLK is within 1.5625 MHz of a multiple of REFCLK,
+that is with the tank within that distance of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8).
+A code there keeps the full guard of one count in the retest. The tests in
+`tests/test_tester.py` feed the retest with ideal counts (the DIVCLK phase at each START from
+the waits and the window times) at 4.765, 4.8 and 5.3 GHz. Steps of 3.40 and 13.06 MHz always
+passed and steps of 1.9 and 15.2 MHz never did. The retest has not been run on a simulated
+part, and jitter and REFCLK noise are left out of it.
+
+A retest takes about 0.5 ms a code (16 readings of 20.68 us and the waits), so 1 ms a step.
+
+## Test time
+
+At WSEL 8 a sweep of the 256 codes takes 5.29 ms with COUNT read in parallel and 6.44 ms with
+the count shifted out on SDO after each window, plus about 1 us of set-up and 1 ms for each
+marginal step that is retested. The counter reloads its shift register only at the next DONE,
+so the shift-out of one code could overlap the next window and save 1.15 ms. No testbench has
+run that overlap, so the sequence above keeps them apart.
+
+## Worked example
+
+Take a part at the typical corner whose code 0 runs at 4.765 GHz (the sweep bench's figure for
+the extracted core). At WSEL 8 its count is 4.765 GHz x 20.48 us / 16 = 6099.2, so COUNT reads
+6099 or 6100. Suppose it reads 6099, or 4.764844 GHz, which is under 5.149219 GHz, so the low
+end of the band is covered. If code 1 then reads 6104, the step is 5 counts (3.906 MHz), inside
+the guarded 3.5625 to 13.4375 MHz. If it reads 6103, the step is 4 counts (3.125 MHz), which is
+inside 2 to 15 MHz but marginal. The tester then reads codes 0 and 1 sixteen times each after
+the retest waits. Suppose the means are 6099.19 and 6103.94, a step of 4.75 counts or 3.71 MHz.
+Neither code is within 1.5625 MHz of 4.8 GHz, so the retest limits are 2.78 to 14.22 MHz and
+the step passes. At the top, code 255 at 6.469 GHz reads 8280 (6.46875 GHz), over the guarded
+5.850781 GHz.
+
+## Demonstration on the model
+
+`make tester-demo` runs the procedure once on the Verilog-A van der Pol model of the tank. Each
+of five codes is one ngspice run in which the model, with the project's coil subcircuit, starts
+from the 1 mV kick. The tank voltage is turned into a digital signal by an XSPICE `adc_bridge`
+and divided by 16 by an XSPICE `d_fdiv`. Ideal parts are acceptable there because this shows the
+tester procedure on the model and not the macro's own test path, which the testmode bench covers
+on transistors. The counter is `rtl/counter.sv` in d_cosim
+(Icarus), with REFCLK at 50 MHz and the tester's pins through 50 ohm and `adc_bridge`s. The
+window is WSEL 4 (1.28 us, 12.5 MHz a count), short enough that a run takes about 25 s. COUNT is
+read 0.5 ns after DONE, and at code 128 the count is also shifted out on SDO with SCK at
+REFCLK/16. `meas/tester.py` converts the counts. The model's own frequency comes from the zero
+crossings of its tank voltage over the same window.
+
+The model's parameters came from `tests/cases/tester_demo_params.json`, because the model bench
+has not written its fits yet. Its tank capacitance puts codes 0, 128 and 255 at the sweep bench's
+frequencies for the extracted core at typical (4.765, 5.371 and 6.469 GHz) and interpolates
+codes 64 and 192. Its loss and pair conductances are not fitted, they only give a swing of 0.73
+to 0.87 V. `make tester-demo PARAMS=FILE` runs it with a `model_params.json` instead.
+
+Every figure below comes from the model, in the run of `make tester-demo` at commit dd2a138 with
+the files of this page added (ngspice 45, 2 ps maximum step, gear).
+
+| Code | COUNT | Model (GHz) | Read (GHz) | Read less model (MHz) | Count error |
+|---|---|---|---|---|---|
+| 0 | 380 | 4.754532 | 4.750000 | -4.532 | -0.363 |
+| 64 | 402 | 5.027947 | 5.025000 | -2.947 | -0.235 |
+| 128 | 428 | 5.353361 | 5.350000 | -3.361 | -0.269 |
+| 192 | 466 | 5.824248 | 5.825000 | 0.752 | 0.060 |
+| 255 | 515 | 6.432788 | 6.437500 | 4.712 | 0.376 |
+
+Every reading lies within one count (12.5 MHz) of the model's frequency, and SDO at code 128 gave
+00000110101100, which is 428 as on COUNT. The model's frequencies sit 0.2 to 0.6 % under those
+its parameters were set for, which is the 2 ps time step and the harmonics of the van der Pol
+tank. The count and the zero crossings come from the same waveform, so that does not enter the
+comparison. The five runs took 145 s of wall time two at a time and 224 s of CPU, of which the
+run with the shift-out took 119 s.
