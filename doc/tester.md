@@ -186,8 +186,8 @@ frequencies for the extracted core at typical (4.765, 5.371 and 6.469 GHz) and i
 codes 64 and 192. Its loss and pair conductances are not fitted, they only give a swing of 0.73
 to 0.87 V. `make tester-demo PARAMS=FILE` runs it with a `model_params.json` instead.
 
-Every figure below comes from the model, in the run of `make tester-demo` at commit dd2a138 with
-the files of this page added (ngspice 45, 2 ps maximum step, gear).
+Every figure below comes from the model, in the run of `make tester-demo` at commit 0db63a4
+(ngspice 45, 2 ps maximum step, gear), folder `build/tester_demo`.
 
 | Code | COUNT | Model (GHz) | Read (GHz) | Read less model (MHz) | Count error |
 |---|---|---|---|---|---|
@@ -201,5 +201,5 @@ Every reading lies within one count (12.5 MHz) of the model's frequency, and SDO
 00000110101100, which is 428 as on COUNT. The model's frequencies sit 0.2 to 0.6 % under those
 its parameters were set for, which is the 2 ps time step and the harmonics of the van der Pol
 tank. The count and the zero crossings come from the same waveform, so that does not enter the
-comparison. The five runs took 145 s of wall time two at a time and 224 s of CPU, of which the
-run with the shift-out took 119 s.
+comparison. The five runs took 157 s of wall time two at a time and 240 s of CPU, of which the
+run with the shift-out took 127 s.
