@@ -161,8 +161,8 @@ def check_sweep(readings, wsel, refclk=REFCLK_HZ, codes=CODES, guard_counts=GUAR
     freqs = [count * resolution(wsel, refclk) for count in counts]
     steps = [high - low for low, high in zip(freqs, freqs[1:])]
 
-    # Outside the specification's own limits fails outright; inside them but within the guard
-    # band is marginal, which fails too unless a retest clears it
+    # A reading outside the specification's own limits fails outright. One inside them but within
+    # the guard band is marginal, which fails too unless a retest clears it.
     failures, marginal, marginal_steps = [], [], []
     f_low, f_high = min(freqs), max(freqs)
     if f_low > F_LOW_HZ:
@@ -222,7 +222,7 @@ def retest_step(low_counts, high_counts, wsel, refclk=REFCLK_HZ):
 
 
 def read_readings(path):
-    """'code count' lines; # starts a comment."""
+    """'code count' lines, with # starting a comment."""
     readings = []
     try:
         with open(path) as handle:

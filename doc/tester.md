@@ -44,7 +44,7 @@ is within that of the same code in normal operation.
      5 % in at most 30 ns (14.9 ns worst in the same run), and a one-code step disturbs it far
      less. The counter adds two more REFCLK cycles before its window opens.
    - Raise START for at least two REFCLK cycles and drop it before DONE. START is synchronised to
-     REFCLK, the window opens on the third REFCLK edge after START is first sampled and lasts
+     REFCLK, the window opens on the third REFCLK edge after START rises and lasts
      4 x 2^WSEL cycles, and DONE rises two cycles after the window closes. At WSEL 8 DONE comes
      at most 1029 REFCLK cycles (20.58 us) after START. A new START also clears DONE.
    - Read COUNT[13:0] once DONE is high, or shift the count out on SDO (below). D[7:0] must
@@ -67,7 +67,7 @@ For example a count of 6099 arrives as 01011111010011 (bit 13 first).
 
 ## Window and resolution
 
-One count is 16 DIVCLK input cycles over the window, so
+One count is one DIVCLK cycle, or 16 tank cycles, over the window, so
 
     f = 16 x COUNT / window = COUNT x 4 x f_REF / 2^WSEL
 
@@ -118,14 +118,15 @@ marginal.
 
 ### Marginal steps
 
-The guard costs more than the design's margin at both ends of the code range. The smallest
-steps of the design are 3.40 to 3.71 MHz, at codes 0 to 3, and the largest 10.8 to 13.06 MHz, at
-codes 251 to 254 (sweep bench, extracted core, 5 mismatch samples at each corner, sign-off run
-of commit 1ca4b45). A 3.64 MHz step is 4.66 counts, so a single pair of readings gives 3, 4, 5
-or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase at START spread evenly, that happens in
-about 38 % of the readings of such a step. Steps grow with f^3, so every step under 4.69 MHz
-(6 counts) near the bottom of the range and every step over 11.72 MHz near the top can read
-marginal, and a good part should be expected to show some marginal steps in a single sweep.
+The guard does not fit in the design's margin at the bottom of the range, and only just at the
+top. The smallest steps of the design are 3.40 to 3.71 MHz, at the lowest codes, and the largest
+10.8 to 13.06 MHz, at the highest (sweep bench, extracted core, 5 mismatch samples at each
+corner, sign-off run of commit 1ca4b45). A 3.64 MHz step is 4.66 counts, so a single pair of
+readings gives 3, 4, 5 or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase at START spread
+evenly, that happens in about 38 % of the readings of such a step. Steps grow with f^3, so every
+step under 4.69 MHz (6 counts) near the bottom of the range and every step over 11.72 MHz
+(15 counts) near the top can read marginal, and a good part should be expected to show some
+marginal steps in a single sweep.
 
 We therefore retest each marginal step. Both of its codes are read 16 times, and before each
 START the tester waits the number of REFCLK cycles that `tester.retest_waits()` gives (a fixed
@@ -139,8 +140,8 @@ The waits do not spread the phase when DIVCLK is within 1.5625 MHz of a multiple
 that is with the tank within that distance of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8).
 A code there keeps the full guard of one count in the retest. The tests in
 `tests/test_tester.py` feed the retest with ideal counts (the DIVCLK phase at each START from
-the waits and the window times) at 4.765, 4.8 and 5.3 GHz. Steps of 3.40 and 13.06 MHz always
-passed and steps of 1.9 and 15.2 MHz never did. The retest has not been run on a simulated
+the waits and the window times) at 4.765, 4.8 and 5.3 GHz, 40 trials a case. Steps of 3.40 and
+13.06 MHz always passed and steps of 1.9 and 15.2 MHz never did. The retest has not been run on a simulated
 part, and jitter and REFCLK noise are left out of it.
 
 A retest takes about 0.5 ms a code (16 readings of 20.68 us and the waits), so 1 ms a step.
@@ -173,9 +174,8 @@ of five codes is one ngspice run in which the model, with the project's coil sub
 from the 1 mV kick. The tank voltage is turned into a digital signal by an XSPICE `adc_bridge`
 and divided by 16 by an XSPICE `d_fdiv`. Ideal parts are acceptable there because this shows the
 tester procedure on the model and not the macro's own test path, which the testmode bench covers
-on transistors. The counter is `rtl/counter.sv` in d_cosim
-(Icarus), with REFCLK at 50 MHz and the tester's pins through 50 ohm and `adc_bridge`s. The
-window is WSEL 4 (1.28 us, 12.5 MHz a count), short enough that a run takes about 25 s. COUNT is
+on transistors. The counter is `rtl/counter.sv` in d_cosim (Icarus), with REFCLK at 50 MHz and the tester's pins through 50 ohm and `adc_bridge`s. The
+window is WSEL 4 (1.28 us, 12.5 MHz a count), short enough that a run takes about half a minute. COUNT is
 read 0.5 ns after DONE, and at code 128 the count is also shifted out on SDO with SCK at
 REFCLK/16. `meas/tester.py` converts the counts. The model's own frequency comes from the zero
 crossings of its tank voltage over the same window.
@@ -197,9 +197,10 @@ Every figure below comes from the model, in the run of `make tester-demo` at com
 | 192 | 466 | 5.824248 | 5.825000 | 0.752 | 0.060 |
 | 255 | 515 | 6.432788 | 6.437500 | 4.712 | 0.376 |
 
-Every reading lies within one count (12.5 MHz) of the model's frequency, and SDO at code 128 gave
+The count error is COUNT less the model's frequency times the window over 16. Every reading lies
+within one count (12.5 MHz) of the model's frequency, and SDO at code 128 gave
 00000110101100, which is 428 as on COUNT. The model's frequencies sit 0.2 to 0.6 % under those
-its parameters were set for, which is the 2 ps time step and the harmonics of the van der Pol
-tank. The count and the zero crossings come from the same waveform, so that does not enter the
+its parameters were set for. We expect that to be the 2 ps time step and the van der Pol tank's
+harmonics, but no run separated the two. The count and the zero crossings come from the same waveform, so that does not enter the
 comparison. The five runs took 157 s of wall time two at a time and 240 s of CPU, of which the
 run with the shift-out took 127 s.
