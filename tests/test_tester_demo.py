@@ -103,7 +103,7 @@ def test_measure_cut_waveform(tmp_path):
 
 
 def test_load_params(tmp_path):
-    good = {"codes": {"128": {"c": 8.7e-13, "g": 2e-3, "g1": 1e-2, "g3": 1.03e-2},
+    good = {"corner": "tt", "codes": {"128": {"c": 8.7e-13, "g": 2e-3, "g1": 1e-2, "g3": 1.03e-2, "code": 128, "swing": 0.8},
                       "0": {"c": 1.1e-12, "g": 2e-3, "g1": 1e-2, "g3": 1.03e-2}}}
     path = tmp_path / "params.json"
     path.write_text(json.dumps(good))
