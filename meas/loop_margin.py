@@ -42,11 +42,9 @@ def cycle_means(t, y, edges):
 
 
 def cycle_amplitudes(t, vdiff, edges):
-    """Half the peak-to-peak tank voltage in each carrier cycle."""
-    index = np.searchsorted(t, edges)
-    top = np.maximum.reduceat(vdiff, index)[:-1]
-    bottom = np.minimum.reduceat(vdiff, index)[:-1]
-    return (top - bottom) / 2
+    """Differential peak in each carrier cycle from the cycle's RMS. The sampled maximum and the
+    rectified mean both beat with the time step by a few millivolts."""
+    return np.sqrt(2 * cycle_means(t, vdiff ** 2, edges))
 
 
 def step_response(t, y, t_step):
