@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings clean
+.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings loop-margin clean
 
 all: cosim layout
 
@@ -75,6 +75,12 @@ crossings: setup
 	  --out build/signoff/crossings-core-low
 	signoff sim signoff/dev/crossings.toml core --corner ff_wcs --at first_code=255 \
 	  --out build/signoff/crossings-core-high
+
+# Amplitude loop margin from a small step at tt, slow and fast, codes 0 and 255 (not part of CI;
+# the figures are recorded in doc/notes/amp-loop-margin.md)
+loop-margin: setup layout
+	signoff sim signoff/dev/loop.toml loop_margin --corner tt,slow,fast --at code=0,255 -j 2 \
+	  --out build/signoff/loop-margin
 
 clean:
 	rm -rf build spec
