@@ -4,7 +4,8 @@
 
 .param istep=4u
 .param tramp=1n
-.param tstep={tramp+40n}
+.param tsettle=40n
+.param tstep={tramp+tsettle}
 .param tstop={tstep+30n}
 
 * supply through 0.5 ohm
