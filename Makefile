@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings clean
+.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings loop-margin clean
 
 all: cosim layout
 
@@ -89,6 +89,12 @@ PARAMS ?= tests/cases/tester_demo_params.json
 .PHONY: tester-demo
 tester-demo: setup cosim build/model/anavarlc_dco.osdi
 	$(PYTHON) -m meas.tester_demo --params $(PARAMS)
+
+# Amplitude loop margin from a small step at tt, slow and fast, codes 0 and 255 (not part of CI;
+# the figures are recorded in doc/notes/amp-loop-margin.md)
+loop-margin: setup layout
+	signoff sim signoff/dev/loop.toml loop_margin --corner tt,slow,fast --at code=0,255 -j 2 \
+	  --out build/signoff/loop-margin
 
 clean:
 	rm -rf build spec
