@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png main test pytest signoff cv converge crossings clean
+.PHONY: all setup cosim layout layout-png model main test pytest signoff cv converge crossings clean
 
-all: cosim layout
+all: cosim layout model
 
 setup: build/.setup
 
@@ -33,6 +33,13 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
+
+# Van der Pol tank model for ngspice
+model: build/model/anavarlc_dco.osdi
+
+build/model/anavarlc_dco.osdi: model/anavarlc_dco.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Layout picture for the docs (not part of CI)
 layout-png: build/layout/core.gds
