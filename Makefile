@@ -54,7 +54,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim layout
+signoff: setup cosim layout model
 	@status=0; for config in $(CHECKS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
