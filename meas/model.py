@@ -274,12 +274,12 @@ def driven_deck(levels, point, bank_nets, output, noise=False):
     if noise:
         lines += NOISE_PROBE
     saves = ["vp#branch", "vn#branch", "v(ct)"] + [f"v({net})" for net in bank_nets]
-    lines += ["", ".control", "set num_threads=1"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10"]
     if noise:
         lines += noise_lines("core_noise")
     lines += ["save " + " ".join(saves),
               f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", "linearize",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -314,11 +314,12 @@ def replica_deck(points, codes, noise_code):
              *NOISE_PROBE, "",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=10"]
+    # .noise before any save, which would leave it nothing to record
+    lines.append(f"alter vvg dc={points[noise_code]['vg']:.6g}")
+    lines += noise_lines("pair_noise")
     saves = ["vp#branch", "vn#branch", "v(ct)", "i(vdd)"]
     for code in codes:
         lines.append(f"alter vvg dc={points[code]['vg']:.6g}")
-        if code == noise_code:
-            lines += noise_lines("pair_noise")
         for spread in REPLICA_SPREAD:
             lines += drive_alters(points[code]["swing"] * spread)
             lines += ["save " + " ".join(saves),
