@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png main flow test pytest signoff cv converge crossings loop-margin clean
+.PHONY: all setup cosim layout layout-png model main flow test pytest signoff cv converge crossings loop-margin clean
 
-all: cosim layout
+all: cosim layout model
 
 setup: build/.setup
 
@@ -58,7 +58,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim layout
+signoff: setup cosim layout model
 	@status=0; for config in $(CHECKS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
