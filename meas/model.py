@@ -1,5 +1,4 @@
-"""Van der Pol model of the tank: block fits, its frequency against the free-running core, and
-Leeson's phase-noise estimate."""
+"""Van der Pol tank model: block fits, frequency against the free-running core, Leeson estimate."""
 
 import json
 import math
@@ -106,7 +105,8 @@ def fit_pair(amplitudes, conductances):
 def leeson(offset, f0, q, p_sig, noise_factor, temperature):
     """Leeson's estimate in dBc/Hz, 1/f^2 region: 10 log10[(2 F k T / P)(1 + (f0 / (2 Q df))^2)]."""
     if min(f0, q, p_sig, noise_factor, temperature) <= 0:
-        raise ModelError("Leeson's estimate needs positive f0, Q, power, noise factor and temperature")
+        raise ModelError("Leeson's estimate needs a positive f0, Q, power, noise factor and "
+                         "temperature")
     kt = BOLTZMANN * temperature
     return 10.0 * math.log10(2.0 * noise_factor * kt / p_sig
                              * (1.0 + (f0 / (2.0 * q * np.asarray(offset, dtype=float))) ** 2))
@@ -598,6 +598,7 @@ def main():
         if parameters[code]["g"] <= 0:
             raise ModelError(f"code {code}: tank loss {parameters[code]['g'] * 1e3:.3g} mS left "
                              "after the pair's conductance is taken out")
+
     # the model in ngspice
     outputs = [model_file(code, step) for code in codes for step in MODEL_STEPS]
     cpu["model"] = simulate(folder, "model", model_deck(parameters, codes, l_diff, r_diff),
@@ -662,7 +663,8 @@ def main():
               f"and {values['amplitude_equation']:.4f} V")
     print(f"# Leeson estimate at code {target}: noise density {s_core:.4g} A^2/Hz from the core, "
           f"{s_pair:.4g} from the pair alone, 4kT G {4 * kt * g_loss:.4g}")
-    worst = max(abs(parameters[code]["f_err_pct"]) for code in CHECK_CODES)
+    worst, _ = worst_error({code: parameters[code]["f_model"] for code in CHECK_CODES},
+                           {code: parameters[code]["f_transistors"] for code in CHECK_CODES})
     figure("f_err_pct", worst)
     for code in codes:
         values = parameters[code]
@@ -682,6 +684,7 @@ def main():
     figure("p_sig_mw", p_sig * 1e3)
     figure("f0_ghz", f0 / 1e9)
     figure("kt_zj", kt * 1e21)
+    print("# phase noise: Leeson's estimate, 1/f^2 region, flicker noise not included")
     figure("pn_100khz_dbc", phase_noise[1e5])
     figure("pn_1mhz_dbc", phase_noise[1e6])
     figure("pn_10mhz_dbc", phase_noise[1e7])
@@ -690,6 +693,8 @@ def main():
         figure(f"{name}_noise_ratio", ratio)
 
     record = {
+        "about": "SI units; c, g, g1 and g3 are the model's parameters between P and N, "
+                 "c_side the per-side capacitance; the phase noise is Leeson's estimate",
         "corner": os.environ.get("SIGNOFF_CORNER"), "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "coil": {"l_diff": l_diff, "r_diff": r_diff},

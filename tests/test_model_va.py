@@ -118,7 +118,7 @@ def test_model_follows_its_equations(built):
 
 @pytest.mark.parametrize("change", [
     {"g3": 2 * TANK["g3"]},
-    {"g1": TANK["g1"] / 2 + TANK["g"]},
+    {"g1": TANK["g1"] / 2},
     {"c": 2 * TANK["c"]},
     {"g": 2 * TANK["g"] + 1e-3},
 ])
