@@ -284,10 +284,13 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
        OTA's gain of 8 to 14 lets the swing follow. Centred at each corner's own VG the loop
        gives 0.70 V at slow, 0.92 V at fast and up to 1.03 V at the ff/wcs crossing.
      - Quality (varactor ratio at fast)
-     - Not mended: it needs a higher-gain OTA (longer mirrors and tail, or a cascode). The swing
-       in the whole macro is now judged directly.
+     - Not mended. Three attempts on the OTA (longer inputs and loads, a longer power-up
+       pull-down, wider loads) against the driven tank: the best halves the swing's slope above
+       VG = 0.45 V, but none lets VG go under about 0.19 V, where slow code 0 needs it, so the
+       swing there stays at 0.70 V or just under. The fix is a wider top source in the core.
+       The swing in the whole macro is judged directly.
      - Project rows ``swing_code0`` and ``swing_code255`` (0.7 to 0.9 V) on the core bench,
-       listed in ``signoff/pending`` where missed.
+       listed in ``signoff/pending`` where missed; attempts in ``doc/notes/core-swing-loop.md``.
    * - W3
      - At -40 C and 1.32 V gm_bias's start-up node SU sat at 0.42 V (ss) and 0.30 V (ff), so
        XmStart leaked 0.4 to 0.5 uA from PB and the reference rose 4.3 to 5.5 %.
@@ -313,8 +316,12 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - The loop's 60 degree phase margin is never shown. Only large steps are measured, and
        revision E rang to about 13 % overshoot at slow, which suggests a margin near 50 degrees.
      - Quality
-     - Not done: a small set-point step with the overshoot printed at every corner.
-     - Listed in ``signoff/pending``.
+     - Measured, not mended: a 4 uA step into VG after 40 ns, with the margin of the equivalent
+       second-order loop from the overshoot of PK - PR, gives 38 to 52 degrees on the extracted
+       core (worst slow, code 255, crossover 114 MHz). About twice XcComp gave 60.9 degrees in
+       one trial, whose effect on settling and start-up was not run.
+     - ``make loop-margin`` (``signoff/dev/loop.toml``), figures in
+       ``doc/notes/amp-loop-margin.md``; listed in ``signoff/pending``.
    * - L1
      - Extraction put 353 fF (BP) and 333 fF (BN) of wiring on the bank nodes against the 80 fF
        estimated. With the fixed MIMs at 14.7 um, code 255 at fast read 5.840 GHz on the
@@ -358,3 +365,34 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - None. The span is about 2.5 % wider than the core bench's, so the largest step reads a
        little high and the smallest a little high too; both keep their margin.
      - ``sweep`` bench, ``check*_mhz`` figures; ``doc/notes/sweep.md``.
+   * - M1
+     - The model needs the pair's conductance at the current that the loop settles to, and the
+       tank's capacitance at the regulated swing, or its frequency and amplitude mean nothing.
+     - Model agreement
+     - The model bench runs the free-running extracted core at codes 0, 128 and 255 first, then
+       drives the same circuit at each code's own swing with VG held at the loop's level, and a
+       replica of the pair and top source at 0.8 to 1.2 times that swing for g1 and g3.
+     - ``model_agreement`` (0.28 % worst, code 0) and ``phase_noise`` in the ``model`` bench.
+   * - M2
+     - KLU is in the configuration's options, and ngspice gives no .noise with KLU. A .noise
+       that follows transient ``save`` lines records nothing either.
+     - Estimate not made
+     - The noise decks switch to Sparse, and each .noise comes before any ``save``. The kit's
+       rppd and rhigh are checked to give 4kTR in .noise first.
+     - ``model`` bench (``resistors.sp``, ``driven_*.sp``, ``replica.sp``).
+   * - F1
+     - The platform's track script has the Metal1 to Metal5 pitches the wrong way round, so
+       detailed routing of the counter took 146 s, and without a margin the hold slack at the
+       fast library was 0.068 ns.
+     - Run time, timing margin
+     - Tracks at 0.48 um in x and 0.42 um in y, a FastRoute layer adjustment of 0.3, and a hold
+       margin of 0.1 ns. ABC is given DIVCLK's 2.2 ns, since the platform took REFCLK's 20 ns.
+     - ``flow`` bench (``flow_*`` rows), ``doc/notes/counter-flow.md``.
+   * - T1
+     - At WSEL 8 a count is 0.78125 MHz and a step read from two counts can be two counts off,
+       so a single sweep cannot hold the design's 3.40 MHz smallest step to 2 MHz.
+     - Production test
+     - A step inside the specification but within the guard is retested with 16 readings of
+       each code after fixed waits that spread DIVCLK's phase, judged on the means.
+     - ``tests/test_tester.py`` on ideal counts; not run on a simulated part (listed in
+       ``signoff/pending``).

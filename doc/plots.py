@@ -113,10 +113,13 @@ def phase_noise_plot(spec, label):
         raise SystemExit(f"plots: missing {path}")
     leeson = json.loads(path.read_text())["leeson"]
     offsets = np.logspace(4, 8, 81)
-    f0, q, floor = leeson["f0_hz"], leeson["q_loaded"], leeson["floor_dbc_hz"]
-    noise = floor + 10 * np.log10(1 + (f0 / (2 * q * offsets)) ** 2)
+    f0, q = leeson["f0"], leeson["q_loaded"]
+    floor = 2 * leeson["noise_factor"] * leeson["kt"] / leeson["p_sig"]
+    noise = 10 * np.log10(floor * (1 + (f0 / (2 * q * offsets)) ** 2))
+    printed = {float(offset): value for offset, value in leeson["phase_noise_dbc"].items()}
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     axes.semilogx(offsets, noise, lw=1)
+    axes.plot(list(printed), list(printed.values()), "o", ms=3)
     axes.plot([1e6], [-110], "kx")
     axes.annotate("specification, 1 MHz", (1e6, -110), (1.5e6, -100), fontsize=8)
     axes.set_xlabel("offset from the carrier (Hz)")

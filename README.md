@@ -25,13 +25,14 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from one `signoff run signoff/anavarlc.toml` over the typical, slow and
-fast corners (commit 1ca4b45), and the CI runs of the two commits after it gave the same
-figures. The core, start-up, loop, stress and sweep rows simulate the drawn core through its
-Magic extraction, with every other block on the schematic with estimated wire loads. The
-test-mode rows hold the whole macro with the extracted core, and the test-path rows are on the
-schematic. Worst is the worst value over the corners, samples and the row's `at` values, and
-Where names the run that gave it.
+The figures below come from the sign-off run inside the clean-clone CI run of commit de97ccf
+(`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
+start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
+extraction, with every other block on the schematic with estimated wire loads. The test-mode
+rows hold the whole macro with the extracted core, and the test-path rows are on the schematic.
+The model rows come from the Verilog-A model, fitted in the same run to the extracted core.
+Worst is the worst value over the corners, samples and the row's `at` values, and Where names
+the run that gave it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,13 +43,17 @@ Where names the run that gave it.
 | startup, to 600 mV differential | at most 30 ns | 3.46 ns | slow, first_code 255 (extracted) | met |
 | bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 255 (extracted) | met |
 | amp_loop_stability, settling after a step | at most 30 ns | 14.9 ns | slow, first_code 0 (extracted) | met |
+| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.7 dBc/Hz | tt (model) | met |
+| model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.28 % | tt, code 0 (model against extracted) | met |
 | test_count, count error at codes 0 and 255 | within 1 count | 0.52 | tt, code 255 (extracted core) | met |
 | main_tt and main, count error at code 128 | within 1 count | -0.71 | tt, code 128 (extracted core) | met |
 | power, test mode at typical | at most 15 mW | 9.29 mW | tt, code 0 (extracted core) | met |
 | counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 | 0.215 ns, 0.381 ns | slow library, 5 % derate (routed) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 | 1.316 ns, 0.131 ns | fast library, 5 % derate (routed) | met |
+| flow_routed, routing violations | 0 | 0 | detailed route | met |
 | tuning_range (stretch) | at least 30 % | 27.9 % | tt (extracted) | missed, printed only |
-| phase_noise, model_agreement | -110 dBc/Hz, 1.5 % | | | not measured, the model is not built yet |
-| flow_* (counter timing and routing) | slack >= 0, no violations | | | not measured, the flow is not built yet |
+| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -116.7 dBc/Hz | tt (model) | met, printed only |
 
 The project adds rows of its own for what the design review asks the benches to show.
 
@@ -61,22 +66,24 @@ The project adds rows of its own for what the design review asks the benches to 
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
 | divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
-| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic, CI run) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 
 `signoff/core.toml` signs off the drawn core alone: DRC clean, LVS matched, and the tank with
-the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast) in the same commit's run, with SIGNOFF
+the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast), with SIGNOFF
 PASS. Its planted via fault is caught by LVS. The macro's three planted faults (gm_bias
-start-up, counter window, column line) are caught in the CI runs. The column line is caught by
-step_min after the sweep learned to find the control nets that the extraction leaves unnamed,
-which the run of 1ca4b45 did not yet hold, and divider_sweep, which that run judged at typical
-only, is judged at tt, slow and fast since (worst 0.044 cycles at slow).
+start-up, counter window, column line) are caught in the same CI run.
+
+Outside CI, `make loop-margin` measures the amplitude loop's phase margin (38 to 52 degrees on
+the extracted core, under the 60 that the architecture asks for), `make crossings` runs the
+crossings of process, passives, supply and temperature, and `make tester-demo` runs the
+production test procedure on the model. Their figures are in the design notes and the
+production test document.
 
 `signoff/pending` lists every open item with its reason and best figure, and CI prints it.
-The datasheet is `doc/datasheet.md`, and the design review and its coverage are in
-`doc/design_review.rst`.
-
+The datasheet is `doc/datasheet.md`, the production test procedure `doc/tester.md`, and the
+design review and its coverage are in `doc/design_review.rst`.
 
 ## Using it
 
@@ -91,9 +98,11 @@ counter built for co-simulation):
 `doc/img`. `make cv` runs the unit-cell C-V bench at typical, and `make converge` and `make
 crossings` run the frequency-step check and the crossing runs, which are not part of CI. The
 production test procedure is `doc/tester.md`, and `make tester-demo` runs it once on the
-Verilog-A model (not part of CI either). CI runs
-`.ci/run`, which checks for the tools (ngspice, Icarus Verilog, Magic, `signoff` and KLayout's
-Python module), calls `make test` and prints `signoff/pending`.
+Verilog-A model (not part of CI either). `make model` compiles the model with OpenVAF, and
+`make flow` runs the counter through the kit's stock OpenROAD flow (results in `build/flow`). CI runs `.ci/run`, which checks for the
+tools (ngspice, OpenVAF, Icarus Verilog, Magic, OpenROAD, Yosys, `signoff`, KLayout's Python
+module, the kit and the OpenROAD flow scripts at `$FLOW_HOME`), calls `make test` and prints
+`signoff/pending`.
 
 ## Sign-off
 
@@ -114,6 +123,8 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | benches/ | plain ngspice decks |
 | meas/ | Python measurements used by the benches' posts |
 | rtl/ | the counter and its self-checking testbench |
+| model/ | the Verilog-A van der Pol model of the tank |
+| flow/ | the counter's OpenROAD flow settings, constraints and timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of meas/; cases/ holds inputs written here |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, production test, design review, design notes, plots |

@@ -1,18 +1,19 @@
 # anavarlc datasheet
 
 anavarlc is an 8-bit digitally controlled LC oscillator for the local oscillator of a 5 GHz radio,
-on IHP SG13G2 with sg13_lv devices only. The code D[7:0] sets the frequency from about 4.7 GHz
+on IHP SG13G2 with sg13_lv devices only. The code D[7:0] sets the frequency from about 4.8 GHz
 (code 0) to about 6.3 GHz (code 255), so the band of 5.15 to 5.85 GHz is covered with margin at
 every corner. The tank is a differential 1.0 nH coil with a Q of 10 and a tail-less cross-coupled
 NMOS pair, fed from a PMOS source at the coil's centre tap. An amplitude loop sets that source's
 current so that the differential swing stays near 0.8 V peak. In test mode the oscillator is
 divided by 16 and counted against the reference clock, so a tester reads the frequency as a
-number on one serial pin.
+number on one serial pin (see the production test document).
 
-Every figure on this page comes from the schematic (every block on transistors, wire loads
-estimated with the kit's `cparasitic`), from one `signoff run signoff/anavarlc.toml`, unless it
-says otherwise. No layout has been drawn yet, and no figure comes from an extracted netlist or a
-model.
+The tank core (pair, top source, fixed and coupling MIMs, the 8 by 8 varactor array with its
+half and quarter cells) is drawn. Every figure below says where it comes from: the extracted
+core (Magic's extraction of the drawn core, with every other block on its schematic with
+estimated wire loads), the schematic alone, or the Verilog-A model, whose parameters are fitted
+to the extracted core in the same run.
 
 ## Pins
 
@@ -48,50 +49,62 @@ and fast (schematic runs of the bias block alone), which is over the 1.5 V that 
 rated for. The host's source must therefore be compliance-limited to VDD, as the benches model it,
 or switched off together with TEST_EN. With IBIAS missing in test mode the count reads 0.
 
-The corners that sign-off runs are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at
-their worst case, 1.08 V, -40 C) and fast (ff, best case, 1.32 V, 85 C).
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their worst case,
+1.08 V, -40 C) and fast (ff, best case, 1.32 V, 85 C).
 
-## Performance
+## Electrical characteristics
 
-The figures come from the sign-off run of commit 1ca4b45 (`signoff run signoff/anavarlc.toml`).
-The frequency, start-up, settling, swing and stress rows simulate the drawn core through its
-extraction with every other block on the schematic, and the test-mode rows hold the whole macro
-with the extracted core. The test-path rows are on the schematic.
+Every figure comes from the sign-off run in the clean-clone CI run of commit de97ccf
+(`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
+bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner).
 
-| Parameter | Slow | Typical | Fast | Limit | Unit |
-|---|---|---|---|---|---|
-| Frequency at code 0 | 4.776 | 4.814 | 4.850 | at most 5.15 | GHz |
-| Frequency at code 255 | 6.415 | 6.374 | 6.236 | at least 5.85 | GHz |
-| Tuning range | | 27.9 | | 30 (stretch) | % |
-| Largest step, 5 mismatch samples | 13.06 | 12.37 | 10.84 | at most 15 | MHz |
-| Smallest step, 5 mismatch samples | 3.77 | 3.64 | 3.40 | at least 2 | MHz |
-| Start-up to 600 mV differential, worst code | 3.46 | 1.78 | 1.47 | at most 30 | ns |
-| gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.03 | at most 10 | ns |
-| Amplitude settling after a 0 to 255 or 255 to 0 step | 14.9 | 8.4 | 6.7 | at most 30 | ns |
-| Differential peak swing, code 0 / 255 | 0.698 / 0.743 | 0.816 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V |
-| Peak device voltage from power-up | 1.62 | 1.63 | 1.61 | at most 1.5 | V |
-| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.52 | -0.08 to 0.36 | within 1 | counts |
-| Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW |
-| Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA |
-| Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF |
+| Parameter | Slow | Typical | Fast | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| Frequency at code 0 | 4.776 | 4.814 | 4.850 | at most 5.15 | GHz | extracted core |
+| Frequency at code 255 | 6.415 | 6.374 | 6.236 | at least 5.85 | GHz | extracted core |
+| Tuning range | | 27.9 | | 30 (stretch) | % | extracted core |
+| Largest step, 5 mismatch samples | 13.06 | 12.37 | 10.84 | at most 15 | MHz | sweep, extracted bank wiring |
+| Smallest step, 5 mismatch samples | 3.77 | 3.64 | 3.40 | at least 2 | MHz | sweep, extracted bank wiring |
+| Start-up to 600 mV differential, worst code | 3.46 | 1.78 | 1.47 | at most 30 | ns | extracted core |
+| gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.03 | at most 10 | ns | extracted core |
+| Amplitude settling after a 0 to 255 or 255 to 0 step | 14.9 | 8.4 | 6.7 | at most 30 | ns | extracted core |
+| Differential peak swing, code 0 / 255 | 0.698 / 0.743 | 0.816 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V | extracted core |
+| Peak device voltage from power-up | 1.62 | 1.63 | 1.61 | at most 1.5 | V | extracted core |
+| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.7 | | at most -110 | dBc/Hz | model |
+| Model against transistors, codes 0, 128, 255 | | 0.28 | | at most 1.5 | % | model, extracted core |
+| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.52 | -0.08 to 0.36 | within 1 | counts | whole macro, extracted core |
+| Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW | whole macro, extracted core |
+| Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA | schematic |
+| Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF | schematic |
 
 Three figures miss their limits, and each is listed as open in `signoff/pending`. The largest
 device voltage is 1.63 V, reached by the varactors that stay at high capacitance just after a
-step from code 0 to code 255 (see the design notes on core stress). The regulated swing falls
-just under 0.7 V at slow, code 0, and rises over 0.9 V at fast, code 255, because the amplitude
-loop's OTA has too little gain to hold it against the top source's gate (design review W2).
+step from code 0 to code 255 (design note on core stress). The regulated swing falls just under
+0.7 V at slow, code 0, and rises over 0.9 V at fast, code 255, because the amplitude loop's OTA
+has a gain of only about 15 and loses it where slow code 0 needs the top source fully on (design
+note on the regulated swing).
 
-Phase noise and the model's agreement are not measured yet, because the Verilog-A model is not
-built yet. The plots below are from the schematic's first cut and have not been redrawn.
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. Leeson's
+formula takes the noise factor F = 3.15 from .noise of the driven extracted core at its operating
+point, the loaded Q of 7.90, and a signal power of 1.46 mW from the model's amplitude and the
+tank's loss, at code 149 (5.500 GHz). The sum is L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2))
+with kT = 4.144 zJ, and it gives -96.7, -116.7 and -136.7 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
+The pair's flicker noise is left out of it.
 
-![Envelope of the core bench](img/core_envelope.png)
+## Model
 
-The plot shows the differential peak of the tank in the core bench at the three corners: power-up
-at code 0, a step to code 255 50 ns after the ramp and TEST_EN raised 61 ns later. The swing settles near
-0.65 V at slow, 0.8 V at typical and 0.9 V at fast. It is drawn by `doc/plots.py` from the first
-cut's sign-off run on the schematic, not from the run of the table above.
+`model/anavarlc_dco.va` is a van der Pol element between P and N, i = c dv/dt + g v - g1 v +
+g3 v^3, used with the macro's own coil subcircuit. The model bench fits its parameters at the
+corner it runs, from the extracted core and the amplitude loop at each code's operating point.
 
-![Start-up at typical](img/core_startup.png)
+| Code | c (fF) | g (mS) | g1 (mS) | g3 (mA/V^3) | Model (GHz) | Transistors (GHz) | Model swing (V) | Transistor swing (V) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1084.0 | 0.712 | 6.41 | 3.72 | 4.801 | 4.814 | 0.836 | 0.815 |
+| 128 | 866.8 | 0.747 | 5.69 | 3.23 | 5.376 | 5.391 | 0.896 | 0.875 |
+| 255 | 621.1 | 0.838 | 4.85 | 2.89 | 6.360 | 6.376 | 0.927 | 0.885 |
+
+The figures are at typical, from the model bench of the same run. The model reads 0.25 to
+0.28 % low in frequency and 2 to 5 % high in swing.
 
 ## Test mode
 
@@ -102,9 +115,46 @@ through a two-flop synchroniser, so both window edges see the same delay and the
 f x window / 16 within one count. DONE rises two REFCLK cycles after the window closes, whether
 DIVCLK runs or not, and COUNT is latched then. A dead oscillator therefore reads 0. SDO shows the
 MSB when DONE rises and moves to the next bit within three REFCLK cycles of each falling SCK
-edge, so the tester samples on the rising edge. With WSEL = 0 (80 ns) a 5.5 GHz tank gives a
-count of about 27.5, and the frequency is 16 x COUNT / window.
+edge, so the tester samples on the rising edge. The frequency is 16 x COUNT / window, and one
+count is 0.78125 MHz at WSEL 8.
 
-Switching TEST_EN moves the tank frequency by at most 2.85 MHz (core bench figure
-`mode_pull_mhz`, fast corner, code 255), which is less than one code step there. The divider's
-input capacitance differs by at most 0.25 fF between the two modes (`benches/div_cin.sp`).
+| Timing | Value |
+|---|---|
+| START to window open | 3 REFCLK edges |
+| Window | 4 x 2^WSEL REFCLK cycles (80 ns to 20.48 us) |
+| Window close to DONE | 2 REFCLK cycles |
+| SCK | at most REFCLK/16, SDO sampled on the rising edge |
+
+Switching TEST_EN moves the tank frequency by at most 2.85 MHz (core bench, fast corner, code
+255), which is less than one code step there. The divider's input capacitance differs by at most
+0.25 fF between the two modes.
+
+The counter is synthesised and routed with the kit's stock OpenROAD flow on the sg13g2 cells
+(369 cells, 6145 um2). With a 5 % derate its worst setup slack is 0.215 ns at the slow library and
+1.316 ns at the fast one, and its worst hold slack 0.381 ns and 0.131 ns, with DIVCLK
+constrained at 2.2 ns and no routing violation.
+
+## Curves
+
+Each plot is drawn by `doc/plots.py` from the run folders of the same CI run.
+
+![Frequency against code](img/frequency_code.png)
+
+![Step size against code](img/step_code.png)
+
+The steps grow with the frequency because the tank's frequency moves as C^-1/2 with equal
+capacitance steps. The saw-tooth every four codes is the half and quarter cells against a unit
+cell.
+
+![Start-up at typical](img/core_startup.png)
+
+![Amplitude loop](img/core_envelope.png)
+
+The envelope shows power-up at code 0, a step to code 255 50 ns after the ramp and TEST_EN
+raised 61 ns later, at the three corners.
+
+![Phase-noise estimate](img/phase_noise.png)
+
+![Core layout](img/core_layout.png)
+
+The core layout is 449.7 x 189.5 um, drawn by `layout/core.tcl`.
