@@ -34,9 +34,8 @@ eps^2 / 16, with eps = (g1 - G) / (w c), the classic van der Pol result. At the 
 about 0.07 and the correction 0.03 %, but `tests/test_model_va.py` uses a tank with eps of 0.24,
 where the correction is 0.36 %, so that it is checked as well. There the model reads 0.004 % from
 the frequency and 0.08 % from the amplitude of the equations at a 0.25 ps step, and the test holds
-it to 0.02 % and 0.5 %. The same comparison rejects the model with twice g3, half of g1,
-twice c or a larger loss, and four edited sources (the sign of g1 or g, a factor of 2 on g3, half
-of c).
+it to 0.02 % and 0.5 %. The same comparison rejects the model with twice g3, half of g1, twice c or
+a larger loss, and four edited sources (the sign of g1 or g, a factor of 2 on g3, half of c).
 
 ## How the bench fits it
 
@@ -149,8 +148,9 @@ optimistic.
 ## Results
 
 Run: `signoff sim signoff/anavarlc.toml model --corner tt --out build/signoff/model-tt`, typical
-corner (1.2 V, 27 C), no mismatch, extracted core, at commit 5e5f974. The transistors' figures are
-the free-running extracted core; the model's are the Verilog-A element.
+corner (1.2 V, 27 C), no mismatch, extracted core, at commit 5e5f974; the run at c32d710 gave
+the same figures. The transistors' figures are the free-running extracted core; the model's are
+the Verilog-A element.
 
 | Code | f, model (GHz) | f, transistors (GHz) | Error | c (fF, P to N) | g (mS) | g1 (mS) | g3 (mA/V^3) | Swing, model (V) | Swing, transistors (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -180,11 +180,17 @@ row's -115 dBc/Hz, as an estimate with the limits above.
 
 ## Run time
 
-The run above took 7 min 12 s of wall time on one CPU with other simulations sharing the machine,
-421 s of it ngspice's CPU: 119, 96 and 145 s for the free-running runs at codes 128, 0 and 255,
-11.7 to 17.2 s for each driven deck, and under 5 s for the rest. An earlier run of the same decks
-on a quiet machine, which stopped at its last step on a noise table without its header line, took
-6 min 20 s. The bench allows itself 12 minutes.
+The bench is held to 8 minutes of wall time at tt on one CPU. Three runs of the same decks:
+
+| Run | Load on the 8 cores | Wall time | ngspice CPU | Free-running runs, codes 128, 0, 255 |
+|---|---|---|---|---|
+| first, stopped at its last step on a noise table without its header line | near 1 | 6 min 20 s | | 112, 81, 108 s |
+| commit 5e5f974 | about 3 | 7 min 12 s | 421 s | 119, 96, 145 s |
+| commit c32d710 | 15 to 17 | 8 min 34 s | 502 s | 159, 120, 144 s |
+
+The driven decks take 12 to 26 s each and the rest under 5 s. With a CPU of its own the bench
+fits its 8 minutes, with about a minute to spare, but not when the machine is shared as in the last
+run. The configuration allows it 12 minutes.
 
 ## Failures met while building the bench
 
