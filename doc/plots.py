@@ -57,7 +57,7 @@ def frequency_plot(spec, label):
     axes.set_xlabel("code D[7:0]")
     axes.set_ylabel("frequency (GHz)")
     axes.legend(loc="upper left", fontsize=8)
-    axes.set_title("Frequency against code, mismatch sample 1, extracted core", fontsize=9)
+    axes.set_title("Frequency against code, sweep bench, mismatch sample 1", fontsize=9)
     save(figure, "frequency_code.png", label)
 
 
@@ -74,7 +74,7 @@ def step_plot(spec, label):
     axes.set_xlabel("code n (step from n to n + 1)")
     axes.set_ylabel("step (MHz)")
     axes.legend(loc="lower right", fontsize=8)
-    axes.set_title("Step size, mismatch sample 1, extracted core", fontsize=9)
+    axes.set_title("Step size, sweep bench, mismatch sample 1", fontsize=9)
     save(figure, "step_code.png", label)
 
 

@@ -107,10 +107,26 @@ def rising(signal):
     return np.array([times[i] for i in range(1, len(values)) if values[i] == "1" and values[i - 1] != "1"])
 
 
+def distinct_times(path):
+    """A copy of a wrdata file with one line a time point.
+
+    ngspice writes several points at the same time at the digital events' breakpoints, and the
+    reader wants time to increase, so the last point at each time is kept.
+    """
+    lines = path.read_text().splitlines()
+    kept = [lines[0]]
+    for line, following in zip(lines[1:], lines[2:] + [""]):
+        if line.split()[:1] != following.split()[:1]:
+            kept.append(line)
+    copy = path.with_name(path.stem + "_distinct" + path.suffix)
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
+
+
 def measure(folder, wsel, sdo):
     """Window, model frequency, COUNT and, with SDO, the shifted word of one run."""
     settings = waveform.read_settings(folder / "tester_demo_settings.txt", ("tref", "tstart", "topen", "tdone"))
-    data = waveform.read_wrdata(folder / "tester_demo.dat")
+    data = waveform.read_wrdata(distinct_times(folder / "tester_demo.dat"))
     if "v(p,n)" not in data:
         raise DemoError(f"{folder / 'tester_demo.dat'} lacks v(p,n)")
     digital = read_vcd(folder / "tester_demo.vcd")

@@ -125,8 +125,8 @@ count is 0.78125 MHz at WSEL 8.
 | Window close to DONE | 2 REFCLK cycles |
 | SCK | at most REFCLK/16, SDO sampled on the rising edge |
 
-Switching TEST_EN moves the tank frequency by at most 2.85 MHz (core bench, fast corner, code
-255), which is less than one code step there. The divider's input capacitance differs by at most
+Switching TEST_EN moves the tank frequency by at most 1.27 MHz (core bench, fast corner, code
+255 after the step from code 0, extracted core), which is less than one code step there. The divider's input capacitance differs by at most
 0.25 fF between the two modes.
 
 The counter is synthesised and routed with the kit's stock OpenROAD flow on the sg13g2 cells
@@ -142,9 +142,11 @@ Each plot is drawn by `doc/plots.py` from the run folders of the same CI run.
 
 ![Step size against code](img/step_code.png)
 
-The steps grow with the frequency because the tank's frequency moves as C^-1/2 with equal
-capacitance steps. The saw-tooth every four codes is the half and quarter cells against a unit
-cell.
+Both plots come from the sweep bench, which builds every code's tank from each cell's
+capacitance and the extracted bank wiring. Its band reads about 1 % low at code 0 and 1.4 to
+1.8 % high at code 255 against the core bench (design review L5), so the frequencies in the table
+above are the core bench's. The steps grow with the frequency, because the frequency moves as
+C^-1/2 and the bank's capacitance steps are equal.
 
 ![Start-up at typical](img/core_startup.png)
 

@@ -26,7 +26,7 @@ Operating conditions), above what its devices are rated for. A missing IBIAS sto
 and every count then reads 0.
 
 The frequency is measured with TEST_EN high. Switching test mode moves the tank by at most
-2.85 MHz (datasheet, Test mode), which is less than one code step there, so a frequency read here
+1.27 MHz (datasheet, Test mode), which is less than one code step there, so a frequency read here
 is within that of the same code in normal operation.
 
 ## Sequence
@@ -35,8 +35,8 @@ is within that of the same code in normal operation.
 2. Release RST_N on a falling REFCLK edge. RST_N is asserted asynchronously and its release is
    not synchronised inside the counter, so it must stay clear of the rising edge. DONE and COUNT
    now read 0, which is a cheap check of the reset.
-3. Wait 1 us. The oscillator reaches its swing within 30 ns (3.46 ns worst in the sign-off run of
-   commit 1ca4b45, extracted core), and in the testmode bench DIVCLK ran steadily 3.0 to 10.6 ns
+3. Wait 1 us. The oscillator reaches its swing within 30 ns (3.46 ns worst in the sign-off run in
+   the CI run of commit de97ccf, extracted core), and in the testmode bench DIVCLK ran steadily 3.0 to 10.6 ns
    after a supply ramp with TEST_EN rising alongside (schematic, design note on the testmode
    bench).
 4. For each code:
@@ -119,9 +119,9 @@ marginal.
 ### Marginal steps
 
 The guard does not fit in the design's margin at the bottom of the range, and only just at the
-top. The smallest steps of the design are 3.40 to 3.71 MHz, at the lowest codes, and the largest
-10.8 to 13.06 MHz, at the highest (sweep bench, extracted core, 5 mismatch samples at each
-corner, sign-off run of commit 1ca4b45). A 3.64 MHz step is 4.66 counts, so a single pair of
+top. The smallest steps of the design are 3.40 to 3.84 MHz, at the lowest codes, and the largest
+10.76 to 13.06 MHz, at the highest (sweep bench, extracted bank wiring, 5 mismatch samples at
+each corner, sign-off run in the CI run of commit de97ccf). A 3.64 MHz step is 4.66 counts, so a single pair of
 readings gives 3, 4, 5 or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase at START spread
 evenly, that happens in about 38 % of the readings of such a step. Steps grow with f^3, so every
 step under 4.69 MHz (6 counts) near the bottom of the range and every step over 11.72 MHz

@@ -21,3 +21,10 @@ With SCK the run lasts 5.8 us, four times longer than needed for the frequency, 
 file had 3 million lines. The deck stops the run 2 ns after DONE with `stop when`, writes the
 tank, and resumes for the shift-out. `resume` stopped again at once until the breakpoint was
 removed with `delete all` first.
+
+## Repeated time points
+
+With the model bench's fitted parameters, code 255 stopped in the post with "time does not
+increase". ngspice had written three points at exactly 131.95 ns, a breakpoint of the digital
+events, and the waveform reader takes a repeated time as a broken file. The post now reads a copy
+of the file with the last point at each time (`distinct_times` in `meas/tester_demo.py`).
