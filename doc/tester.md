@@ -180,8 +180,7 @@ read 0.5 ns after DONE, and at code 128 the count is also shifted out on SDO wit
 REFCLK/16. `meas/tester.py` converts the counts. The model's own frequency comes from the zero
 crossings of its tank voltage over the same window.
 
-The model's parameters came from `tests/cases/tester_demo_params.json`, because the model bench
-has not written its fits yet. Its tank capacitance puts codes 0, 128 and 255 at the sweep bench's
+The first run took the model's parameters from `tests/cases/tester_demo_params.json`. Its tank capacitance puts codes 0, 128 and 255 at the sweep bench's
 frequencies for the extracted core at typical (4.765, 5.371 and 6.469 GHz) and interpolates
 codes 64 and 192. Its loss and pair conductances are not fitted, they only give a swing of 0.73
 to 0.87 V. `make tester-demo PARAMS=FILE` runs it with a `model_params.json` instead.
@@ -204,3 +203,18 @@ its parameters were set for. We expect that to be the 2 ps time step and the van
 harmonics, but no run separated the two. The count and the zero crossings come from the same waveform, so that does not enter the
 comparison. The five runs took 157 s of wall time two at a time and 240 s of CPU, of which the
 run with the shift-out took 127 s.
+
+The procedure was then run once more on the model bench's own fits at typical, from the sign-off
+run inside the CI run of commit de97ccf (`make tester-demo PARAMS=.../spec/model/tt/model_params.json`,
+folder `build/tester_demo`). These are codes 0, 128, 149 (the code nearest 5.5 GHz) and 255,
+with SDO read at code 149. Every figure comes from the model.
+
+| Code | COUNT | Model (GHz) | Read (GHz) | Read less model (MHz) | Count error |
+|---|---|---|---|---|---|
+| 0 | 384 | 4.795904 | 4.800000 | 4.096 | 0.328 |
+| 128 | 429 | 5.368433 | 5.362500 | -5.933 | -0.475 |
+| 149 | 439 | 5.492322 | 5.487500 | -4.822 | -0.386 |
+| 255 | 508 | 6.348231 | 6.350000 | 1.769 | 0.142 |
+
+Every reading again lies within one count of the model's frequency, and SDO gave
+00000110110111, which is 439 as on COUNT. The four runs took 257 s of wall time two at a time.
