@@ -5,9 +5,8 @@ read_liberty $::env(FLOW_LIBERTY)
 read_db $results/6_final.odb
 
 set ::clock_tree_built 1
+# The SDC carries the 5 % derate, so the flow repairs against the same figure
 read_sdc $::env(COUNTER_SDC)
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 read_spef $results/6_final.spef
 
