@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png model main flow test pytest signoff cv converge crossings loop-margin clean
+.PHONY: all setup cosim layout layout-png model main flow test pytest signoff cv converge crossings tester-demo loop-margin clean
 
 all: cosim layout model
 
@@ -86,8 +86,7 @@ crossings: setup
 # The tester procedure on the van der Pol model at a few codes (not part of CI; the figures are
 # recorded in doc/tester.md). PARAMS may name a model_params.json written by the model bench.
 PARAMS ?= tests/cases/tester_demo_params.json
-.PHONY: tester-demo
-tester-demo: setup cosim build/model/anavarlc_dco.osdi
+tester-demo: setup cosim model
 	$(PYTHON) -m meas.tester_demo --params $(PARAMS)
 
 # Amplitude loop margin from a small step at tt, slow and fast, codes 0 and 255 (not part of CI;
