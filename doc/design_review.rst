@@ -394,5 +394,6 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - Production test
      - A step inside the specification but within the guard is retested with 16 readings of
        each code after fixed waits that spread DIVCLK's phase, judged on the means.
-     - ``tests/test_tester.py`` on ideal counts; not run on a simulated part (listed in
+     - ``tests/test_tester.py`` on ideal counts and ``tests/test_retest_rtl.py`` on the counter
+       RTL with a behavioural DIVCLK; not run with the analog divider and tank (listed in
        ``signoff/pending``).

@@ -141,8 +141,44 @@ that is with the tank within that distance of 4.8, 5.6 or 6.4 GHz (16 x REFCLK t
 A code there keeps the full guard of one count in the retest. The tests in
 `tests/test_tester.py` feed the retest with ideal counts (the DIVCLK phase at each START from
 the waits and the window times) at 4.765, 4.8 and 5.3 GHz, 40 trials a case. Steps of 3.40 and
-13.06 MHz always passed and steps of 1.9 and 15.2 MHz never did. The retest has not been run on a simulated
-part, and jitter and REFCLK noise are left out of it.
+13.06 MHz always passed and steps of 1.9 and 15.2 MHz never did.
+
+The retest has also been run on the counter RTL. `rtl/retest_tb.sv` holds `rtl/counter.sv` in
+Icarus with an ideal 50 MHz REFCLK and a behavioural DIVCLK at f/16 of each code, and goes
+through the sequence above. It releases RST_N on a falling REFCLK edge after TEST_EN has risen,
+waits 1 us, and for each code waits 100 ns and takes the 16 readings, each after its wait, with
+START high for three REFCLK cycles. A START therefore comes 1029 REFCLK cycles plus its wait
+after the one before, as in the ideal counts. DIVCLK's first edge comes half a period after
+TEST_EN rises, and in one case every DIVCLK period has a Gaussian spread of 1 ps rms (seed 3).
+`meas/retest_rtl.py` builds and runs the testbench in `build/retest` and judges the 32 counts
+with `tester.retest_step`. The figures below were printed by
+`python3 -m pytest -q -s tests/test_retest_rtl.py` at commit 1d9dbee (Icarus 13.0), which took
+8.2 s on one CPU. The mean error is the mean less f x window / 16.
+
+| Case | Codes (GHz) | Step (MHz) | Means | Mean error (counts) | Step read (MHz) | Step limits (MHz) | Verdict |
+|---|---|---|---|---|---|---|---|
+| Smallest step at the bottom | 4.765000, 4.768400 | 3.40 | 6099.1875, 6103.2500 | -0.0125, -0.3020 | 3.1738 | 2.78 to 14.22 | pass |
+| Largest step at the bottom, 1 ps jitter | 4.765000, 4.768840 | 3.84 | 6099.1250, 6104.1250 | -0.0750, +0.0098 | 3.9062 | 2.78 to 14.22 | pass |
+| Largest step at the top | 6.455940, 6.469000 | 13.06 | 8263.9375, 8280.1875 | +0.3343, -0.1325 | 12.6953 | 2.78 to 14.22 | pass |
+| Step too small | 4.765000, 4.766900 | 1.90 | 6099.1875, 6101.7500 | -0.0125, +0.1180 | 2.0020 | 2.78 to 14.22 | marginal |
+| Step too large | 6.453800, 6.469000 | 15.20 | 8260.8750, 8280.3125 | +0.0110, -0.0075 | 15.1855 | 2.78 to 14.22 | fail |
+| Near lock | 4.799500, 4.802900 | 3.40 | 6143.5000, 6147.5625 | +0.1400, -0.1495 | 3.1738 | 3.17 to 13.83 | pass |
+
+The good steps passed and the bad ones failed the part, the 1.9 MHz step as marginal. Every one
+of the 192 readings was within one count of f x window / 16. Two means were 0.30 and 0.33 count
+off, more than the 0.125 count sigma above makes likely but inside the half-count guard. The
+waits are a fixed list, so at a given frequency the phases they give are fixed as well. At
+6.455940 GHz 15 of the 16 readings fell on the upper count, where f x window / 16 (8263.60) would
+put about ten, and the top step read 0.47 count small.
+
+In the near-lock case the counts of the code at 4.7995 GHz still fell on two values (6143 and
+6144, eight each), because each reading's own 1029 cycles move DIVCLK's phase at the next START
+as well as the wait does. The full guard raised the lower step limit to 3.17 MHz, and the
+3.40 MHz step read 3.1738 MHz, so it passed by 0.002 MHz. Codes near 4.8 GHz are among the
+lowest, where the steps are smallest, so a good part has little margin in the retest there.
+
+The analog divider and the tank are still left out of the retest, and so are REFCLK noise and a
+tester whose START is not tied to a REFCLK edge (the testbench raises it on a falling edge).
 
 A retest takes about 0.5 ms a code (16 readings of 20.68 us and the waits), so 1 ms a step.
 
