@@ -21,11 +21,14 @@ STEP_MAX_HZ = 15e6
 # Each reading is within one count of f x window / 16
 GUARD_COUNTS = 1
 
-# The mean of 16 readings at spread DIVCLK phases is within 0.125 count (one sigma), so half a
-# count a code keeps a step's guard at over 5 sigma
+# Half a count a code, so one count a step. On ideal counts the mean of a code can still be off by
+# 0.62 count and a step by 1.11 counts at the worst DIVCLK phases (meas/retest_scan.py).
 RETEST_READINGS = 16
 RETEST_GUARD_COUNTS = 0.5
 RETEST_SPREAD_CYCLES = 1024
+
+# START to START at WSEL 8, less the wait (rtl/retest_tb.sv)
+RETEST_READING_CYCLES = 1029
 
 
 class TesterError(ValueError):
@@ -193,11 +196,24 @@ def retest_waits(seed=1):
     return random.Random(seed).sample(range(RETEST_SPREAD_CYCLES), RETEST_READINGS)
 
 
+def ideal_retest_counts(freq, start=0.0, refclk=REFCLK_HZ):
+    """Counts of a retest at WSEL 8 with ideal arithmetic, f x window / 16 plus DIVCLK's phase at
+    each START, for a retest that begins at time start (s) with DIVCLK at phase 0 at time 0.
+    Returns the counts and the time of the last START. freq and start may be numpy arrays."""
+    counts, now = [], start
+    expected = expected_count(freq, WSEL_LONGEST, refclk)
+    for wait in retest_waits():
+        now = now + (wait + RETEST_READING_CYCLES) / refclk
+        phase = (freq / DIVIDE * now) % 1
+        counts.append((expected + phase) // 1)
+    return counts, now
+
+
 def near_lock(freq, refclk=REFCLK_HZ):
     """True where DIVCLK is so close to a multiple of REFCLK that the retest's waits do not
     spread its phase over two whole cycles."""
     beat = freq / (DIVIDE * refclk)
-    return abs(beat - round(beat)) * RETEST_SPREAD_CYCLES < 2
+    return abs((beat + 0.5) % 1 - 0.5) * RETEST_SPREAD_CYCLES < 2
 
 
 def retest_step(low_counts, high_counts, wsel, refclk=REFCLK_HZ):

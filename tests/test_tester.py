@@ -1,8 +1,10 @@
 import random
+import time
 
+import numpy as np
 import pytest
 
-from meas import tester
+from meas import retest_scan, tester
 
 RES_8 = 781250.0
 
@@ -133,24 +135,14 @@ def test_coverage_at_guarded_limits():
     assert not short.passed and "highest frequency" in short.failures[0]
 
 
-def retest_readings(freq, start):
-    """Ideal counts after retest_waits(): f x window / 16 plus DIVCLK's phase at each START."""
-    readings, now = [], start
-    for wait in tester.retest_waits():
-        now += (wait + 1029) / tester.REFCLK_HZ
-        phase = (freq / 16 * now) % 1
-        readings.append(int(tester.expected_count(freq, 8) + phase))
-    return readings, now
-
-
 @pytest.mark.parametrize("freq", [4.765e9, 4.8e9, 5.3e9])
 def test_retest_clears_good_steps_only(freq):
     draws = random.Random(7)
     for step, allowed in ((3.4e6, {"pass"}), (13.06e6, {"pass"}), (1.9e6, {"fail", "marginal"}),
                           (15.2e6, {"fail", "marginal"})):
         for _ in range(40):
-            low, now = retest_readings(freq, draws.random() * 1e-3)
-            high, _ = retest_readings(freq + step, now)
+            low, now = tester.ideal_retest_counts(freq, draws.random() * 1e-3)
+            high, _ = tester.ideal_retest_counts(freq + step, now)
             found, verdict = tester.retest_step(low, high, 8)
             assert verdict in allowed
             assert found == pytest.approx(step, abs=0.4e6)
@@ -166,6 +158,53 @@ def test_retest_near_lock_keeps_full_guard():
     assert tester.retest_step([6400] * 8 + [6401] * 8, [6404] * 8 + [6405] * 8, 8)[1] == "pass"
     with pytest.raises(tester.TesterError):
         tester.retest_step(low[:15], low, 8)
+
+
+def test_ideal_counts_in_arrays():
+    freqs, starts = np.array([[4.765e9], [5.3e9]]), np.array([0.0, 2e-4, 7e-4])
+    counts, ends = tester.ideal_retest_counts(freqs, starts)
+    for row, freq in enumerate(freqs[:, 0]):
+        for column, start in enumerate(starts):
+            one, end = tester.ideal_retest_counts(freq, start)
+            assert [reading[row, column] for reading in counts] == one
+            assert ends[column] == end
+
+
+@pytest.fixture(scope="module")
+def scan():
+    began = time.process_time()
+    found = retest_scan.scan()
+    print(f"\n{retest_scan.report(found)}, {time.process_time() - began:.1f} s of CPU")
+    return found
+
+
+def furthest(freq, sign):
+    """Counts at the scan's starting phase that puts the code's mean furthest up (sign 1) or down."""
+    expected = tester.expected_count(freq, 8)
+    trials = [tester.ideal_retest_counts(freq, phase / retest_scan.PHASES * 16 / freq)[0]
+              for phase in range(retest_scan.PHASES)]
+    return max(trials, key=lambda counts: sign * (sum(counts) / len(counts) - expected))
+
+
+def test_scan_worst_cases_on_single_codes(scan):
+    freq = scan.mean_error_hz
+    errors = [abs(sum(furthest(freq, sign)) / 16 - tester.expected_count(freq, 8)) for sign in (1, -1)]
+    assert max(errors) == pytest.approx(scan.mean_error, abs=1e-6)
+    assert scan.mean_error > tester.RETEST_GUARD_COUNTS
+
+    low_hz, high_hz = scan.step_error_hz
+    assert tester.STEP_MIN_HZ <= high_hz - low_hz <= tester.STEP_MAX_HZ
+    errors = []
+    for sign in (1, -1):
+        step, _ = tester.retest_step(furthest(low_hz, -sign), furthest(high_hz, sign), 8)
+        errors.append(abs(step - (high_hz - low_hz)) / tester.resolution(8))
+    assert max(errors) == pytest.approx(scan.step_error, abs=1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="the retest's worst step error over DIVCLK's phase is "
+                   "1.11 counts, over the one-count step guard (doc/tester.md, Marginal steps)")
+def test_scan_worst_step_within_retest_guard(scan):
+    assert scan.step_margin > 0, retest_scan.report(scan)
 
 
 def test_readings_file(tmp_path):
