@@ -131,17 +131,42 @@ marginal steps in a single sweep.
 We therefore retest each marginal step. Both of its codes are read 16 times, and before each
 START the tester waits the number of REFCLK cycles that `tester.retest_waits()` gives (a fixed
 list between 0 and 1023). The waits spread DIVCLK's phase at the start of the windows, so the
-mean of the 16 counts is within 0.125 count of f x window / 16 (one sigma). `tester.retest_step`
-judges the step between the two means with a guard of half a count a code, which puts the step's
-guard at over 5 sigma. The step limits then become 2.78 to 14.22 MHz at WSEL 8. A step that is
+mean of the 16 counts is usually far closer to f x window / 16 than a single reading.
+`tester.retest_step` judges the step between the two means with a guard of half a count a code,
+or one count a step. The step limits then become 2.78 to 14.22 MHz at WSEL 8. A step that is
 still marginal after the retest fails the part.
 
 The waits do not spread the phase when DIVCLK is within 1.5625 MHz of a multiple of REFCLK,
 that is with the tank within that distance of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8).
 A code there keeps the full guard of one count in the retest. The tests in
-`tests/test_tester.py` feed the retest with ideal counts (the DIVCLK phase at each START from
-the waits and the window times) at 4.765, 4.8 and 5.3 GHz, 40 trials a case. Steps of 3.40 and
-13.06 MHz always passed and steps of 1.9 and 15.2 MHz never did.
+`tests/test_tester.py` feed the retest with ideal counts from `tester.ideal_retest_counts` (the
+DIVCLK phase at each START from the waits and the 1029 cycles of each reading) at 4.765, 4.8 and
+5.3 GHz, 40 trials a case. Steps of 3.40 and 13.06 MHz always passed and steps of 1.9 and
+15.2 MHz never did.
+
+Those trials start the retest at random phases. The waits are a fixed list, though, and at some
+frequencies they leave the 16 phases bunched, so the worst starting phase matters more than the
+typical one. `meas/retest_scan.py` takes the same ideal counts every 10 kHz from 4.7 to 6.5 GHz,
+each at 32 phases of DIVCLK when the retest begins, and pairs every frequency with each one 2 to
+15 MHz above it, each code at its own worst phase. The step error is the step read less the true
+step. The figures below were printed by `python3 -m meas.retest_scan` at commit 1ceb87d, which
+took 4.7 s on one CPU, and by the same command with `--freq-step 1e3` (37.9 s). The test in
+`tests/test_tester.py` runs the first grid.
+
+| Grid | Worst mean error of a code (counts) | Worst step error (counts) | Worst step (GHz) |
+|---|---|---|---|
+| 10 kHz, 32 phases | 0.618 at 5.174750 | 1.105 | 5.220840 to 5.225250 |
+| 1 kHz, 32 phases | 0.624 at 5.174755 | 1.120 | 5.174755 to 5.177493 |
+
+At 5.17475 GHz f x window / 16 is 6623.68, and at the worst phase 15 of the 16 readings fall on
+6623. The worst step on the coarser grid is 4.41 MHz and reads 5.27 MHz. Only 0.02 % of the
+frequencies have a code mean more than half a count off at some phase, but the finer grid finds
+a little more than the coarser one, so neither figure is a bound. A single code's mean can
+therefore be off by more than its half-count guard, and the one-count guard of a step does not
+hold against the worst step error found. If a step just outside 2 to 15 MHz is off by as much,
+it passes the retest when it lies within 0.12 count (0.09 MHz) of the limit. The guard and the
+limits stay as they are, and the test of the guard against the scan is kept as an expected
+failure.
 
 The retest has also been run on the counter RTL. `rtl/retest_tb.sv` holds `rtl/counter.sv` in
 Icarus with an ideal 50 MHz REFCLK and a behavioural DIVCLK at f/16 of each code, and goes
@@ -166,8 +191,7 @@ with `tester.retest_step`. The figures below were printed by
 
 The good steps passed and the bad ones failed the part, the 1.9 MHz step as marginal. Every one
 of the 192 readings was within one count of f x window / 16. Two means were 0.30 and 0.33 count
-off, more than the 0.125 count sigma above makes likely but inside the half-count guard. The
-waits are a fixed list, so at a given frequency the phases they give are fixed as well. At
+off, inside the half-count guard. At a given frequency the phases the waits give are fixed. At
 6.455940 GHz 15 of the 16 readings fell on the upper count, where f x window / 16 (8263.60) would
 put about ten, and the top step read 0.47 count small.
 
