@@ -37,7 +37,9 @@ XmLoadD D1 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XmLoad VG D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * dominant pole
-XcComp VG VSS cap_cmim w=22u l=22u
+* 35 um for 64 degrees at slow, code 255: at 22 um the loop crossed over within a factor of two
+* of the detector's and the centre tap's poles and had 38 degrees
+XcComp VG VSS cap_cmim w=35u l=35u
 
 * swing limiter
 * Two NMOS drops from the larger tank node lift VG when the swing overshoots before the OTA

@@ -66,3 +66,23 @@ On the extracted core (revision G, fixed MIMs cut to 10 um to take back what the
 cost, see the core results note) code 0 keeps 4.8 % at ss_bcs and code 255 keeps 3.3 % at ff_wcs,
 so both meet the plan's 3 %. These two runs are `signoff sim signoff/dev/crossings.toml core` in
 a copy of commit fe12aee, which has the same core cells as the sign-off run of revision G.
+
+## gm_bias against the supply
+
+At ss and -40 C the reference gives 15.9 uA at 1.08 V and 19.0 uA at 1.32 V, 19.8 % apart. At
+1.08 V the beta multiplier has little drain voltage left on XmP1 and XmN2, so their output
+conductance sets the current. Besides the longer PMOS mirrors of the set-point note, three sizings
+were run in a copy of the cell, each with `signoff sim signoff/dev/crossings.toml gm_bias
+--corner ss_cold_low,ss_cold_high,tt` (schematic). None was kept.
+
+| Change | 1.08 V | 1.32 V | Apart | tt | Start-up at ss_cold_low |
+|---|---|---|---|---|---|
+| as drawn | 15.9 uA | 19.0 uA | 19.8 % | 21.3 uA | 1.72 ns |
+| XmN1 and XmN2 at 2 um, W/L kept | 13.4 uA | 15.6 uA | 16.2 % | 19.7 uA | 1.80 ns |
+| the same with XmP1 and XmP2 at 2 um | 12.1 uA | 13.8 uA | 14.2 % | 18.1 uA | 4.05 ns |
+| every device four times wider, XrS halved | 21.5 uA | 26.1 uA | 21.5 % | 31.9 uA | 2.53 ns |
+
+The bench reads the current through a 2 um mirror on PB, so the last line is four times what it
+printed. Longer devices take off only a quarter of the spread and lower the current and the
+start-up speed with it. What is left needs a loop that holds XmN2's drain at NB's level, or a
+cascode that the 1.08 V supply at -40 C has no room for.
