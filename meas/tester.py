@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import random
 import sys
 
 REFCLK_HZ = 50e6
@@ -21,11 +20,14 @@ STEP_MAX_HZ = 15e6
 # Each reading is within one count of f x window / 16
 GUARD_COUNTS = 1
 
-# Half a count a code, so one count a step. On ideal counts the mean of a code can still be off by
-# 0.62 count and a step by 1.11 counts at the worst DIVCLK phases (meas/retest_scan.py).
-RETEST_READINGS = 16
+# Half a count a code, so one count a step. Every START of a retest comes a whole number of half
+# windows after the first, so DIVCLK's phase at each START and the mean error of a code depend
+# only on f x window / 16 modulo 2 and the starting phase. On ideal counts the mean stays within
+# 0.38 count of f x window / 16 at every phase (meas/retest_scan.py).
 RETEST_GUARD_COUNTS = 0.5
-RETEST_SPREAD_CYCLES = 1024
+RETEST_SPACING_CYCLES = 512
+RETEST_SPACINGS = (3, 3, 3, 5, 3, 3, 4, 3, 3, 3, 5, 4)
+RETEST_READINGS = len(RETEST_SPACINGS) + 1
 
 # START to START at WSEL 8, less the wait (rtl/retest_tb.sv)
 RETEST_READING_CYCLES = 1029
@@ -190,19 +192,20 @@ def check_sweep(readings, wsel, refclk=REFCLK_HZ, codes=CODES, guard_counts=GUAR
     return Sweep(ordered, freqs, steps, bounds, failures, marginal, marginal_steps)
 
 
-def retest_waits(seed=1):
-    """REFCLK cycles to wait before each START of a retest, so the windows start at spread
-    DIVCLK phases."""
-    return random.Random(seed).sample(range(RETEST_SPREAD_CYCLES), RETEST_READINGS)
+def retest_waits():
+    """REFCLK cycles to wait before each START of a retest. The first START follows the code's
+    100 ns at once, and each later one comes RETEST_SPACINGS half windows after the one before."""
+    return [0] + [spacing * RETEST_SPACING_CYCLES - RETEST_READING_CYCLES for spacing in RETEST_SPACINGS]
 
 
-def ideal_retest_counts(freq, start=0.0, refclk=REFCLK_HZ):
+def ideal_retest_counts(freq, start=0.0, refclk=REFCLK_HZ, waits=None):
     """Counts of a retest at WSEL 8 with ideal arithmetic, f x window / 16 plus DIVCLK's phase at
     each START, for a retest that begins at time start (s) with DIVCLK at phase 0 at time 0.
-    Returns the counts and the time of the last START. freq and start may be numpy arrays."""
+    Returns the counts and the time of the last START. freq and start may be numpy arrays, and
+    waits replaces retest_waits() when given."""
     counts, now = [], start
     expected = expected_count(freq, WSEL_LONGEST, refclk)
-    for wait in retest_waits():
+    for wait in retest_waits() if waits is None else waits:
         now = now + (wait + RETEST_READING_CYCLES) / refclk
         phase = (freq / DIVIDE * now) % 1
         counts.append((expected + phase) // 1)
@@ -210,15 +213,16 @@ def ideal_retest_counts(freq, start=0.0, refclk=REFCLK_HZ):
 
 
 def near_lock(freq, refclk=REFCLK_HZ):
-    """True where DIVCLK is so close to a multiple of REFCLK that the retest's waits do not
-    spread its phase over two whole cycles."""
+    """True where DIVCLK slips fewer than two cycles against a multiple of REFCLK over a window at
+    WSEL 8, which is within 1.5625 MHz of 4.8, 5.6 or 6.4 GHz with REFCLK at 50 MHz."""
     beat = freq / (DIVIDE * refclk)
-    return abs((beat + 0.5) % 1 - 0.5) * RETEST_SPREAD_CYCLES < 2
+    return abs((beat + 0.5) % 1 - 0.5) * window_cycles(WSEL_LONGEST) < 2
 
 
 def retest_step(low_counts, high_counts, wsel, refclk=REFCLK_HZ):
     """Step between two codes from RETEST_READINGS readings of each, taken after retest_waits(),
-    judged on the mean counts. Returns the step and 'pass', 'fail' or 'marginal'."""
+    judged on the mean counts. A code near lock keeps the full guard of one count. Returns the
+    step and 'pass', 'fail' or 'marginal'."""
     res = resolution(wsel, refclk)
     means, guards = [], []
     for counts in (low_counts, high_counts):

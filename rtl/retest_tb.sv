@@ -5,7 +5,7 @@
 module retest_tb;
 
     localparam real    REF_PERIOD = 20.0;
-    localparam integer READINGS = 16;
+    localparam integer READINGS = 13;
     localparam integer START_HIGH_CYCLES = 3;
 
     logic        refclk = 1'b0;

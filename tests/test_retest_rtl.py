@@ -6,7 +6,7 @@ import pytest
 from meas import retest_rtl, tester
 
 CASES = json.loads((pathlib.Path(__file__).parent / "cases" / "retest_rtl.json").read_text())
-WAITS = [275, 129, 522]
+WAITS = [0, 507, 1019]
 
 
 def log_of(low, high, waits=WAITS, end="cycles=9999"):
@@ -28,7 +28,7 @@ def test_parse_known_log():
     log_of([6099, 6099, 6100], [6103, 6104, 6104], end=None),
     log_of([6099, 6099, 6100], [6103, 6104, 6104]) + "cycles=9999\n",
     log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("count=6100", "count=61x0"),
-    log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("wait=129", "wait=130"),
+    log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("wait=507", "wait=508"),
     log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("code=low index=2", "code=high index=2"),
     "VCD info: dumpfile open\n" + log_of([6099, 6099, 6100], [6103, 6104, 6104]),
 ])

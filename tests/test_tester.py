@@ -151,13 +151,15 @@ def test_retest_clears_good_steps_only(freq):
 def test_retest_near_lock_keeps_full_guard():
     assert tester.near_lock(4.8e9) and tester.near_lock(5.6014e9)
     assert not tester.near_lock(5.6016e9) and not tester.near_lock(5.3e9)
-    low = [6144] * 16
-    assert tester.retest_step(low, [6148] * 16, 8)[1] == "marginal"
-    assert tester.retest_step([7168] * 16, [7172] * 16, 8) == (pytest.approx(3.125e6), "marginal")
-    assert tester.retest_step([6400] * 16, [6404] * 16, 8)[1] == "pass"
-    assert tester.retest_step([6400] * 8 + [6401] * 8, [6404] * 8 + [6405] * 8, 8)[1] == "pass"
+    readings, half = tester.RETEST_READINGS, tester.RETEST_READINGS // 2
+    low = [6144] * readings
+    assert tester.retest_step(low, [6148] * readings, 8)[1] == "marginal"
+    assert tester.retest_step([7168] * readings, [7172] * readings, 8) == (pytest.approx(3.125e6), "marginal")
+    assert tester.retest_step([6400] * readings, [6404] * readings, 8)[1] == "pass"
+    split = [0] * (readings - half) + [1] * half
+    assert tester.retest_step([6400 + one for one in split], [6404 + one for one in split], 8)[1] == "pass"
     with pytest.raises(tester.TesterError):
-        tester.retest_step(low[:15], low, 8)
+        tester.retest_step(low[:-1], low, 8)
 
 
 def test_ideal_counts_in_arrays():
@@ -181,16 +183,16 @@ def scan():
 def furthest(freq, sign):
     """Counts at the scan's starting phase that puts the code's mean furthest up (sign 1) or down."""
     expected = tester.expected_count(freq, 8)
-    trials = [tester.ideal_retest_counts(freq, phase / retest_scan.PHASES * 16 / freq)[0]
-              for phase in range(retest_scan.PHASES)]
+    trials = [tester.ideal_retest_counts(freq, phase * 16 / freq)[0] for phase in retest_scan.start_phases()]
     return max(trials, key=lambda counts: sign * (sum(counts) / len(counts) - expected))
 
 
 def test_scan_worst_cases_on_single_codes(scan):
     freq = scan.mean_error_hz
-    errors = [abs(sum(furthest(freq, sign)) / 16 - tester.expected_count(freq, 8)) for sign in (1, -1)]
+    errors = [abs(sum(furthest(freq, sign)) / tester.RETEST_READINGS - tester.expected_count(freq, 8))
+              for sign in (1, -1)]
     assert max(errors) == pytest.approx(scan.mean_error, abs=1e-6)
-    assert scan.mean_error > tester.RETEST_GUARD_COUNTS
+    assert scan.mean_error < tester.RETEST_GUARD_COUNTS
 
     low_hz, high_hz = scan.step_error_hz
     assert tester.STEP_MIN_HZ <= high_hz - low_hz <= tester.STEP_MAX_HZ
@@ -201,10 +203,19 @@ def test_scan_worst_cases_on_single_codes(scan):
     assert max(errors) == pytest.approx(scan.step_error, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the retest's worst step error over DIVCLK's phase is "
-                   "1.11 counts, over the one-count step guard (doc/tester.md, Marginal steps)")
 def test_scan_worst_step_within_retest_guard(scan):
     assert scan.step_margin > 0, retest_scan.report(scan)
+
+
+def test_scan_good_steps_pass_off_lock(scan):
+    assert scan.good["bottom"].off_lock > 0, retest_scan.report(scan)
+    assert scan.good["top"].margin > 0, retest_scan.report(scan)
+
+
+@pytest.mark.xfail(strict=True, reason="a code near 4.8 GHz keeps the full guard, so a 3.40 MHz step "
+                   "there fails at some phases (doc/tester.md, Marginal steps)")
+def test_scan_good_steps_pass_near_lock(scan):
+    assert scan.good["bottom"].margin > 0, retest_scan.report(scan)
 
 
 def test_readings_file(tmp_path):
