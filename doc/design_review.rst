@@ -392,8 +392,8 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - At WSEL 8 a count is 0.78125 MHz and a step read from two counts can be two counts off,
        so a single sweep cannot hold the design's 3.40 MHz smallest step to 2 MHz.
      - Production test
-     - A step inside the specification but within the guard is retested with 16 readings of
-       each code after fixed waits that spread DIVCLK's phase, judged on the means.
+     - A step inside the specification but within the guard is retested with 13 readings of
+       each code, every START a whole number of half windows after the first, judged on the means.
      - ``tests/test_tester.py`` on ideal counts and ``tests/test_retest_rtl.py`` on the counter
        RTL with a behavioural DIVCLK; not run with the analog divider and tank (listed in
        ``signoff/pending``).

@@ -121,96 +121,153 @@ marginal.
 The guard does not fit in the design's margin at the bottom of the range, and only just at the
 top. The smallest steps of the design are 3.40 to 3.84 MHz, at the lowest codes, and the largest
 10.76 to 13.06 MHz, at the highest (sweep bench, extracted bank wiring, 5 mismatch samples at
-each corner, sign-off run in the CI run of commit de97ccf). A 3.64 MHz step is 4.66 counts, so a single pair of
-readings gives 3, 4, 5 or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase at START spread
-evenly, that happens in about 38 % of the readings of such a step. Steps grow with f^3, so every
-step under 4.69 MHz (6 counts) near the bottom of the range and every step over 11.72 MHz
-(15 counts) near the top can read marginal, and a good part should be expected to show some
-marginal steps in a single sweep.
+each corner, sign-off run in the CI run of commit de97ccf). A 3.64 MHz step is 4.66 counts, so a
+single pair of readings gives 3, 4, 5 or 6 counts, and 3 or 4 is marginal. With DIVCLK's phase
+at START spread evenly, that happens in about 38 % of the readings of such a step. Steps grow
+with f^3, so every step under 4.69 MHz (6 counts) near the bottom of the range and every step
+over 11.72 MHz (15 counts) near the top can read marginal, and a good part should be expected to
+show some marginal steps in a single sweep.
 
-We therefore retest each marginal step. Both of its codes are read 16 times, and before each
-START the tester waits the number of REFCLK cycles that `tester.retest_waits()` gives (a fixed
-list between 0 and 1023). The waits spread DIVCLK's phase at the start of the windows, so the
-mean of the 16 counts is usually far closer to f x window / 16 than a single reading.
+We therefore retest each marginal step. Both of its codes are read 13 times at WSEL 8. The first
+START of a code follows its 100 ns at once, and each later START comes 3, 3, 3, 5, 3, 3, 4, 3,
+3, 3, 5 and 4 half windows after the one before, a half window being 512 REFCLK cycles.
+`tester.retest_waits()` gives the wait before each START, which is that spacing less the 1029
+REFCLK cycles a reading takes from its START (0, then 507, 1019 or 1531 cycles).
 `tester.retest_step` judges the step between the two means with a guard of half a count a code,
 or one count a step. The step limits then become 2.78 to 14.22 MHz at WSEL 8. A step that is
 still marginal after the retest fails the part.
 
-The waits do not spread the phase when DIVCLK is within 1.5625 MHz of a multiple of REFCLK,
-that is with the tank within that distance of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8).
-A code there keeps the full guard of one count in the retest. The tests in
-`tests/test_tester.py` feed the retest with ideal counts from `tester.ideal_retest_counts` (the
-DIVCLK phase at each START from the waits and the 1029 cycles of each reading) at 4.765, 4.8 and
-5.3 GHz, 40 trials a case. Steps of 3.40 and 13.06 MHz always passed and steps of 1.9 and
-15.2 MHz never did.
+The spacing is what keeps the mean close. DIVCLK runs f x window / 16 cycles in a window, so a
+START n half windows after the first finds it n x (f x window / 32) cycles further on, and only
+the fraction of that counts. At 4.765 GHz f x window / 16 is 6099.2, and a START 3 half windows
+later comes 9148.8 DIVCLK cycles on, 0.8 of a cycle further in phase. The phases of all 13
+readings, and with them the error of the mean, are therefore set by the phase at the first START
+and by f x window / 16 modulo 2, which repeats every 1.5625 MHz across the band. The spacings
+were chosen so that for every value of f x window / 16 modulo 2 no arc of DIVCLK's cycle holds
+many more or fewer of the 13 phases than its share. This needs every START to be exact to the
+REFCLK cycle, because one cycle more or less moves DIVCLK's phase by a fraction that depends on
+f alone. The tester must therefore time START from REFCLK.
 
-Those trials start the retest at random phases. The waits are a fixed list, though, and at some
-frequencies they leave the 16 phases bunched, so the worst starting phase matters more than the
-typical one. `meas/retest_scan.py` takes the same ideal counts every 10 kHz from 4.7 to 6.5 GHz,
-each at 32 phases of DIVCLK when the retest begins, and pairs every frequency with each one 2 to
-15 MHz above it, each code at its own worst phase. The step error is the step read less the true
-step. The figures below were printed by `python3 -m meas.retest_scan` at commit 1ceb87d, which
-took 4.7 s on one CPU, and by the same command with `--freq-step 1e3` (37.9 s). The test in
-`tests/test_tester.py` runs the first grid.
+A code within 1.5625 MHz of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8), where DIVCLK
+slips fewer than two cycles a window against REFCLK, keeps the full guard of one count in the
+retest. The tests in `tests/test_tester.py` feed the retest with ideal counts from
+`tester.ideal_retest_counts` (the DIVCLK phase at each START from the waits and the 1029 cycles
+of each reading) at 4.765, 4.8 and 5.3 GHz, 40 trials a case. Steps of 3.40 and 13.06 MHz always
+passed, steps of 1.9 and 15.2 MHz never did, and every step read within 0.4 MHz of its size.
 
-| Grid | Worst mean error of a code (counts) | Worst step error (counts) | Worst step (GHz) |
-|---|---|---|---|
-| 10 kHz, 32 phases | 0.618 at 5.174750 | 1.105 | 5.220840 to 5.225250 |
-| 1 kHz, 32 phases | 0.624 at 5.174755 | 1.120 | 5.174755 to 5.177493 |
+Those trials start the retest at random phases, but a fixed list of waits can leave the phases
+bunched at some frequencies, so the worst starting phase matters more than the typical one.
+`meas/retest_scan.py` takes the same ideal counts every 10 kHz from 4.7 to 6.5 GHz, each at 32
+phases of DIVCLK when the retest begins, and pairs every frequency with each one 2 to 15 MHz
+above it, each code at its own worst phase. The step error is the step read less the true step,
+and the step margin is the pair's guard less that error. The scan also gives the least margin of
+the design's good steps against the retest's step limits, for steps of 3.40 to 3.84 MHz with
+both codes between 4.72 and 4.83 GHz (the bottom band) and of 10.76 to 13.06 MHz with both
+between 6.33 and 6.50 GHz (the top band), both with and without the pairs in which a code can
+read near lock. Its phases are 1/96, 4/96 and so on to 94/96 of a cycle. At whole-hertz
+frequencies all the other phases in the model are fractions over powers of 2 and 5, so this
+offset keeps DIVCLK edges off the window edges. On such a tie the count would come from
+floating-point rounding, and with STARTs whole half windows apart several readings can share one
+phase.
 
-At 5.17475 GHz f x window / 16 is 6623.68, and at the worst phase 15 of the 16 readings fall on
-6623. The worst step on the coarser grid is 4.41 MHz and reads 5.27 MHz. Only 0.02 % of the
-frequencies have a code mean more than half a count off at some phase, but the finer grid finds
-a little more than the coarser one, so neither figure is a bound. A single code's mean can
-therefore be off by more than its half-count guard, and the one-count guard of a step does not
-hold against the worst step error found. If a step just outside 2 to 15 MHz is off by as much,
-it passes the retest when it lies within 0.12 count (0.09 MHz) of the limit. The guard and the
-limits stay as they are, and the test of the guard against the scan is kept as an expected
-failure.
+Six wait lists were scanned, the earlier random list and five candidates for its place. Every
+figure in the table was printed by `python3 -m meas.retest_scan --waits LIST` at commit 30e6818,
+or by the same command without `--waits` for the list kept, once on the default grid and once
+with `--freq-step 1e3` (1800001 frequencies). The good-step margins are the bottom band's on the
+1 kHz grid. The retest time is 100 ns and the readings of each code, twice.
+
+| Waits | Readings | Worst code error, 10 / 1 kHz (counts) | Worst step error, 10 / 1 kHz (counts) | Least good-step margin, off lock / with near lock (counts) | Retest time a step (ms) |
+|---|---|---|---|---|---|
+| Earlier list, random from 0 to 1023 (seed 1) | 16 | 0.618 / 0.625 | 1.105 / 1.142 | -0.185 / -0.435 | 1.024 |
+| Random from 0 to 1023 (seed 1) | 32 | 0.446 / 0.447 | 0.784 / 0.841 | +0.128 / -0.310 | 1.964 |
+| Earlier list after a search | 16 | 0.518 / 0.565 | 1.029 / 1.102 | -0.123 / -0.498 | 1.041 |
+| Whole windows apart: 2 2 2 2 3 3 2 2 3 3 | 11 | 0.351 / 0.352 | 0.703 / 0.704 | +0.167 / -0.333 | 1.024 |
+| Half windows apart: 3 3 3 4 3 5 3 4 3 5 3 | 12 | 0.393 / 0.393 | 0.783 / 0.786 | +0.273 / -0.227 | 0.840 |
+| Half windows apart: 3 3 3 5 3 3 4 3 3 3 5 4 (kept) | 13 | 0.377 / 0.378 | 0.754 / 0.756 | +0.209 / -0.291 | 0.902 |
+
+The 32 random waits are `random.Random(1).sample(range(1024), 32)`, whose first 16 are the
+earlier list. The searched list (0, 909, 898, 518, 1014, 660, 967, 896, 468, 192, 999, 202, 443,
+354, 51, 991) came from 3000 trials on the earlier list, each putting a random wait from 0 to
+1023 in one place (seed 1) and kept when the worst mean error over a grid of DIVCLK-to-REFCLK
+ratios did not grow. Its first wait was then set to 0, which only moves the starting phase. The
+three spaced lists are the best of exhaustive searches over spacings of 2 and 3 windows for 11
+readings, and of 3, 4 and 5 half windows for 12 readings (up to 23557 REFCLK cycles a code) and
+for 13 readings (up to 22533). That search took each code's worst mean error over the starting
+phase exactly, on a grid of f x window / 16 modulo 2 every 0.002 count or finer, and ranked the
+whole-window lists on the worst mean error and the half-window lists on the smaller of the step
+margin and the bottom band's margin off lock. It is not in the repository, and only the scan's
+figures are given here. The top band's least margin was +0.13 count or more for every list.
+
+We keep the 13-reading list. Its worst step error is 0.76 count on both grids, a quarter of a
+count inside the guard, and every good step off lock passes at every phase with 0.21 count (0.16
+MHz) to spare, while the retest takes 0.90 ms a step, 0.12 ms less than before. Random waits
+need 32 readings and twice the time just to bring the worst step under the guard (0.84 count on
+the 1 kHz grid), and the search over lists of 16 did not bring it under at all. The 12-reading
+list is 0.06 ms faster and has more good-step margin, but its mean averages fewer readings. With
+it in `meas/tester.py` at commit 30e6818 (not committed), `test_retest_clears_good_steps_only`
+in `tests/test_tester.py` failed at 4.765 GHz, where a 15.2 MHz step read 14.78 MHz, more than
+0.4 MHz off. The kept list holds every one of those trials within 0.4 MHz.
+
+The scan of the kept list is given below, from the same commit. The default grid took 3.1 s of
+CPU, the 1 kHz grid 35.9 s and `--phases 256` 24.4 s. The test in `tests/test_tester.py` runs the
+default grid.
+
+| Grid | Worst mean error of a code (counts) | Worst step error (counts) | Worst step (GHz) | Least step margin (counts) |
+|---|---|---|---|---|
+| 10 kHz, 32 phases | 0.377 at 6.409910 | 0.754 | 6.396340 to 6.409910 | +0.246 |
+| 1 kHz, 32 phases | 0.378 at 4.707277 | 0.756 | 4.723973 to 4.732277 | +0.245 |
+| 10 kHz, 256 phases | 0.377 at 6.403660 | 0.754 | 6.390090 to 6.403660 | +0.246 |
+
+No frequency has a code mean more than half a count off at any phase, so the guard of a step
+holds with about a quarter of a count to spare. Near lock it does not hold for the smallest good
+steps. The bottom band's least margin, -0.29 count, is a 3.40 MHz step from 4.798880 to 4.802280
+GHz, whose lower code is within 1.5625 MHz of 4.8 GHz. Its full guard raises the lower step
+limit to 3.17 MHz, and a step there needs about 0.23 MHz more to pass at every phase. With the
+spacing above a code near lock is no worse than any other, so it is the full guard that costs
+this margin. The sweep bench puts code 0 of the fast corner, where the 3.40 MHz steps are, at
+4.808 GHz, above that range, while the typical and slow corners, whose steps are 3.64 MHz or
+more, reach 4.8 GHz 35 and 73 MHz above their code 0. `tests/test_tester.py` keeps the near-lock
+case as an expected failure.
 
 The retest has also been run on the counter RTL. `rtl/retest_tb.sv` holds `rtl/counter.sv` in
 Icarus with an ideal 50 MHz REFCLK and a behavioural DIVCLK at f/16 of each code, and goes
 through the sequence above. It releases RST_N on a falling REFCLK edge after TEST_EN has risen,
-waits 1 us, and for each code waits 100 ns and takes the 16 readings, each after its wait, with
+waits 1 us, and for each code waits 100 ns and takes the 13 readings, each after its wait, with
 START high for three REFCLK cycles. A START therefore comes 1029 REFCLK cycles plus its wait
 after the one before, as in the ideal counts. DIVCLK's first edge comes half a period after
 TEST_EN rises, and in one case every DIVCLK period has a Gaussian spread of 1 ps rms (seed 3).
-`meas/retest_rtl.py` builds and runs the testbench in `build/retest` and judges the 32 counts
+`meas/retest_rtl.py` builds and runs the testbench in `build/retest` and judges the 26 counts
 with `tester.retest_step`. The figures below were printed by
-`python3 -m pytest -q -s tests/test_retest_rtl.py` at commit 1d9dbee (Icarus 13.0), which took
-8.2 s on one CPU. The mean error is the mean less f x window / 16.
+`python3 -m pytest -q -s tests/test_retest_rtl.py` at commit 30e6818 (Icarus 13.0), which took
+6.4 s of CPU. The mean error is the mean less f x window / 16.
 
 | Case | Codes (GHz) | Step (MHz) | Means | Mean error (counts) | Step read (MHz) | Step limits (MHz) | Verdict |
 |---|---|---|---|---|---|---|---|
-| Smallest step at the bottom | 4.765000, 4.768400 | 3.40 | 6099.1875, 6103.2500 | -0.0125, -0.3020 | 3.1738 | 2.78 to 14.22 | pass |
-| Largest step at the bottom, 1 ps jitter | 4.765000, 4.768840 | 3.84 | 6099.1250, 6104.1250 | -0.0750, +0.0098 | 3.9062 | 2.78 to 14.22 | pass |
-| Largest step at the top | 6.455940, 6.469000 | 13.06 | 8263.9375, 8280.1875 | +0.3343, -0.1325 | 12.6953 | 2.78 to 14.22 | pass |
-| Step too small | 4.765000, 4.766900 | 1.90 | 6099.1875, 6101.7500 | -0.0125, +0.1180 | 2.0020 | 2.78 to 14.22 | marginal |
-| Step too large | 6.453800, 6.469000 | 15.20 | 8260.8750, 8280.3125 | +0.0110, -0.0075 | 15.1855 | 2.78 to 14.22 | fail |
-| Near lock | 4.799500, 4.802900 | 3.40 | 6143.5000, 6147.5625 | +0.1400, -0.1495 | 3.1738 | 3.17 to 13.83 | pass |
+| Smallest step at the bottom | 4.765000, 4.768400 | 3.40 | 6099.2308, 6103.4615 | +0.0308, -0.0905 | 3.3053 | 2.78 to 14.22 | pass |
+| Largest step at the bottom, 1 ps jitter | 4.765000, 4.768840 | 3.84 | 6099.3077, 6104.1538 | +0.1077, +0.0386 | 3.7861 | 2.78 to 14.22 | pass |
+| Largest step at the top | 6.455940, 6.469000 | 13.06 | 8263.6154, 8280.3846 | +0.0122, +0.0646 | 13.1010 | 2.78 to 14.22 | pass |
+| Step too small | 4.765000, 4.766900 | 1.90 | 6099.2308, 6101.9231 | +0.0308, +0.2911 | 2.1034 | 2.78 to 14.22 | marginal |
+| Step too large | 6.453800, 6.469000 | 15.20 | 8260.9231, 8280.3846 | +0.0591, +0.0646 | 15.2043 | 2.78 to 14.22 | fail |
+| Near lock | 4.799500, 4.802900 | 3.40 | 6143.3077, 6147.5385 | -0.0523, -0.1735 | 3.3053 | 3.17 to 13.83 | pass |
 
 The good steps passed and the bad ones failed the part, the 1.9 MHz step as marginal. Every one
-of the 192 readings was within one count of f x window / 16. Two means were 0.30 and 0.33 count
-off, inside the half-count guard. At a given frequency the phases the waits give are fixed. At
-6.455940 GHz 15 of the 16 readings fell on the upper count, where f x window / 16 (8263.60) would
-put about ten, and the top step read 0.47 count small.
-
-In the near-lock case the counts of the code at 4.7995 GHz still fell on two values (6143 and
-6144, eight each), because each reading's own 1029 cycles move DIVCLK's phase at the next START
-as well as the wait does. The full guard raised the lower step limit to 3.17 MHz, and the
-3.40 MHz step read 3.1738 MHz, so it passed by 0.002 MHz. Codes near 4.8 GHz are among the
-lowest, where the steps are smallest, so a good part has little margin in the retest there.
+of the 156 readings was within one count of f x window / 16, and the largest mean error was
+0.29 count, at 4.7669 GHz, where f x window / 16 is 6101.63 and 12 of the 13 readings fell on
+6102. The top step, which read 0.47 count small with the earlier waits, read 0.05 count large. In
+the near-lock case the full guard raised the lower step limit to 3.17 MHz, and the 3.40 MHz step
+read 3.3053 MHz, so it passed by 0.13 MHz, where it had passed by 0.002 MHz before.
 
 The analog divider and the tank are still left out of the retest, and so are REFCLK noise and a
 tester whose START is not tied to a REFCLK edge (the testbench raises it on a falling edge).
 
-A retest takes about 0.5 ms a code (16 readings of 20.68 us and the waits), so 1 ms a step.
+A retest takes 0.45 ms a code (100 ns, then 22533 REFCLK cycles for the 13 readings), so 0.90 ms
+a step.
 
 ## Test time
 
 At WSEL 8 a sweep of the 256 codes takes 5.29 ms with COUNT read in parallel and 6.44 ms with
-the count shifted out on SDO after each window, plus about 1 us of set-up and 1 ms for each
-marginal step that is retested. The counter reloads its shift register only at the next DONE,
+the count shifted out on SDO after each window, plus about 1 us of set-up and 0.90 ms for
+each marginal step that is retested. The counter reloads its shift register only at the next DONE,
 so the shift-out of one code could overlap the next window and save 1.15 ms. No testbench has
 run that overlap, so the sequence above keeps them apart.
 
@@ -221,8 +278,9 @@ the extracted core). At WSEL 8 its count is 4.765 GHz x 20.48 us / 16 = 6099.2, 
 6099 or 6100. Suppose it reads 6099, or 4.764844 GHz, which is under 5.149219 GHz, so the low
 end of the band is covered. If code 1 then reads 6104, the step is 5 counts (3.906 MHz), inside
 the guarded 3.5625 to 13.4375 MHz. If it reads 6103, the step is 4 counts (3.125 MHz), which is
-inside 2 to 15 MHz but marginal. The tester then reads codes 0 and 1 sixteen times each after
-the retest waits. Suppose the means are 6099.19 and 6103.94, a step of 4.75 counts or 3.71 MHz.
+inside 2 to 15 MHz but marginal. The tester then reads codes 0 and 1 thirteen times each, with
+the STARTs spaced as above. Suppose the means are 6099.23 and 6103.92 (3 and 12 of the 13
+readings on the upper count), a step of 4.69 counts or 3.67 MHz.
 Neither code is within 1.5625 MHz of 4.8 GHz, so the retest limits are 2.78 to 14.22 MHz and
 the step passes. At the top, code 255 at 6.469 GHz reads 8280 (6.46875 GHz), over the guarded
 5.850781 GHz.
