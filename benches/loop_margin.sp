@@ -4,7 +4,7 @@
 
 .param istep=4u
 .param tramp=1n
-.param tsettle=40n
+.param tsettle=80n
 .param tstep={tramp+tsettle}
 .param tstop={tstep+30n}
 

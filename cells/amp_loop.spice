@@ -37,9 +37,11 @@ XmLoadD D1 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XmLoad VG D1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * dominant pole
-* 35 um for 64 degrees at slow, code 255: at 22 um the loop crossed over within a factor of two
-* of the detector's and the centre tap's poles and had 38 degrees
-XcComp VG VSS cap_cmim w=35u l=35u
+* The second MIM (1.1 pF) more than doubles the pole for the loop's phase margin, and its 2.9 kohm
+* keeps it off VG for the first nanoseconds, so the limiter can still pull VG up at power-up.
+XcComp VG VSS cap_cmim w=22u l=22u
+XrSlow VG CS VSS rppd w=1u l=11u
+XcSlow CS VSS cap_cmim w=27u l=27u
 
 * swing limiter
 * Two NMOS drops from the larger tank node lift VG when the swing overshoots before the OTA

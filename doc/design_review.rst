@@ -316,12 +316,14 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - The loop's 60 degree phase margin is never shown. Only large steps are measured, and
        revision E rang to about 13 % overshoot at slow, which suggests a margin near 50 degrees.
      - Quality
-     - Measured, not mended: a 4 uA step into VG after 40 ns, with the margin of the equivalent
-       second-order loop from the overshoot of PK - PR, gives 38 to 52 degrees on the extracted
-       core (worst slow, code 255, crossover 114 MHz). About twice XcComp gave 60.9 degrees in
-       one trial, whose effect on settling and start-up was not run.
-     - ``make loop-margin`` (``signoff/dev/loop.toml``), figures in
-       ``doc/notes/amp-loop-margin.md``; listed in ``signoff/pending``.
+     - Measured with a 4 uA step into VG, the margin of the equivalent second-order loop from
+       the overshoot of PK - PR: 38 to 52 degrees on the extracted core with XcComp alone (worst
+       slow, code 255). A 35 um XcComp gave 64 degrees but raised the pair's power-up peak at
+       fast to 1.698 V, and was replaced by a 1.1 pF MIM through 2.9 kohm beside the 22 um one.
+       With it no case overshoots by more than 0.17 %, at least 73.4 degrees, and stress_v at
+       fast, first_code 0 is 1.610 V.
+     - ``make loop-margin`` (``signoff/dev/loop.toml``, six cases); core bench at fast,
+       first_code 0; figures in ``doc/notes/amp-loop-margin.md``.
    * - L1
      - Extraction put 353 fF (BP) and 333 fF (BN) of wiring on the bank nodes against the 80 fF
        estimated. With the fixed MIMs at 14.7 um, code 255 at fast read 5.840 GHz on the

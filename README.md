@@ -75,8 +75,8 @@ the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast),
 PASS. Its planted via fault is caught by LVS. The macro's three planted faults (gm_bias
 start-up, counter window, column line) are caught in the same CI run.
 
-Outside CI, `make loop-margin` measures the amplitude loop's phase margin (38 to 52 degrees on
-the extracted core, under the 60 that the architecture asks for), `make crossings` runs the
+Outside CI, `make loop-margin` measures the amplitude loop's phase margin (at least 73 degrees on
+the extracted core against the 60 that the architecture asks for), `make crossings` runs the
 crossings of process, passives, supply and temperature, and `make tester-demo` runs the
 production test procedure on the model. Their figures are in the design notes and the
 production test document.
