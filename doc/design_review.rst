@@ -234,9 +234,11 @@ Its cases and the ones that the repairs and the crossing runs turned up are kept
        start-up fix of W3 the rise at ss and -40 C is 15.9 to 19.0 uA and the set point 0.649 to
        0.900 V over the crossings.
      - Quality
-     - None yet. Wider or longer PMOS mirrors did not help; the NMOS side of the beta multiplier
-       is the candidate.
-     - Listed in ``signoff/pending``; ``make crossings``.
+     - None kept. Longer PMOS mirrors, longer NMOS devices, both, and a four times wider
+       multiplier on half the resistor left 14.2 to 21.5 % between 1.08 and 1.32 V at ss and
+       -40 C, and the longer devices lowered the current and slowed the start-up.
+     - Listed in ``signoff/pending``; ``make crossings``; ``gm_bias`` bench at ss_cold_low and
+       ss_cold_high in ``doc/notes/crossings.md``.
    * - X3
      - At the crossing of ff transistors with wcs passives, 1.32 V and 85 C, code 255 reads
        5.888 GHz with VB lifted (plan: at least 6.03 GHz), and the swing there is 1.04 V.

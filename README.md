@@ -25,7 +25,7 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit de97ccf
+The figures below come from the sign-off run inside the clean-clone CI run of commit a65b7f1
 (`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
@@ -40,12 +40,12 @@ the run that gave it.
 | coverage_high, frequency at code 255 | at least 5.85 GHz | 6.236 GHz | fast, first_code 0 (extracted) | met |
 | step_min, smallest step, 5 samples | at least 2 MHz | 3.40 MHz | fast, sample 4 (extracted bank wiring) | met |
 | step_max, largest step, 5 samples | at most 15 MHz | 13.06 MHz | slow, sample 5 (extracted bank wiring) | met |
-| startup, to 600 mV differential | at most 30 ns | 3.46 ns | slow, first_code 255 (extracted) | met |
+| startup, to 600 mV differential | at most 30 ns | 3.14 ns | slow, first_code 255 (extracted) | met |
 | bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 255 (extracted) | met |
-| amp_loop_stability, settling after a step | at most 30 ns | 14.9 ns | slow, first_code 0 (extracted) | met |
-| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.7 dBc/Hz | tt (model) | met |
-| model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.28 % | tt, code 0 (model against extracted) | met |
-| test_count, count error at codes 0 and 255 | within 1 count | 0.52 | tt, code 255 (extracted core) | met |
+| amp_loop_stability, settling after a step | at most 30 ns | 18.0 ns | slow, first_code 255 (extracted) | met |
+| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -117.0 dBc/Hz | tt (model) | met |
+| model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.29 % | tt, code 128 (model against extracted) | met |
+| test_count, count error at codes 0 and 255 | within 1 count | -0.48 | tt, code 255 (extracted core) | met |
 | main_tt and main, count error at code 128 | within 1 count | -0.71 | tt, code 128 (extracted core) | met |
 | power, test mode at typical | at most 15 mW | 9.29 mW | tt, code 0 (extracted core) | met |
 | counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
@@ -53,14 +53,14 @@ the run that gave it.
 | flow_setup_fast, flow_hold_fast | slack at least 0 | 1.316 ns, 0.131 ns | fast library, 5 % derate (routed) | met |
 | flow_routed, routing violations | 0 | 0 | detailed route | met |
 | tuning_range (stretch) | at least 30 % | 27.9 % | tt (extracted) | missed, printed only |
-| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -116.7 dBc/Hz | tt (model) | met, printed only |
+| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -117.0 dBc/Hz | tt (model) | met, printed only |
 
 The project adds rows of its own for what the design review asks the benches to show.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| stress, peak device voltage from power-up | at most 1.5 V | 1.628 V | tt, first_code 0 (extracted) | missed, open |
-| swing_code0, regulated swing at code 0 | 0.7 to 0.9 V | 0.698 V | slow, first_code 0 (extracted) | missed, open |
+| stress, peak device voltage from power-up | at most 1.5 V | 1.626 V | tt, first_code 0 (extracted) | missed, open |
+| swing_code0, regulated swing at code 0 | 0.7 to 0.9 V | 0.699 V | slow, first_code 0 (extracted) | missed, open |
 | swing_code255, regulated swing at code 255 | 0.7 to 0.9 V | 0.943 V | fast, first_code 255 (extracted) | missed, open |
 | setpoint, amp_loop against a driven tank, 5 samples | 0.7 to 0.9 V | 0.722 V | slow, sample 2 (schematic) | met |
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |

@@ -54,7 +54,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their 
 
 ## Electrical characteristics
 
-Every figure comes from the sign-off run in the clean-clone CI run of commit de97ccf
+Every figure comes from the sign-off run in the clean-clone CI run of commit a65b7f1
 (`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
 bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner).
 
@@ -65,14 +65,14 @@ bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a 
 | Tuning range | | 27.9 | | 30 (stretch) | % | extracted core |
 | Largest step, 5 mismatch samples | 13.06 | 12.37 | 10.84 | at most 15 | MHz | sweep, extracted bank wiring |
 | Smallest step, 5 mismatch samples | 3.77 | 3.64 | 3.40 | at least 2 | MHz | sweep, extracted bank wiring |
-| Start-up to 600 mV differential, worst code | 3.46 | 1.78 | 1.47 | at most 30 | ns | extracted core |
+| Start-up to 600 mV differential, worst code | 3.14 | 1.70 | 1.37 | at most 30 | ns | extracted core |
 | gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.03 | at most 10 | ns | extracted core |
-| Amplitude settling after a 0 to 255 or 255 to 0 step | 14.9 | 8.4 | 6.7 | at most 30 | ns | extracted core |
-| Differential peak swing, code 0 / 255 | 0.698 / 0.743 | 0.816 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V | extracted core |
+| Amplitude settling after a 0 to 255 or 255 to 0 step | 18.0 | 12.0 | 7.1 | at most 30 | ns | extracted core |
+| Differential peak swing, code 0 / 255 | 0.699 / 0.742 | 0.817 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V | extracted core |
 | Peak device voltage from power-up | 1.62 | 1.63 | 1.61 | at most 1.5 | V | extracted core |
-| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.7 | | at most -110 | dBc/Hz | model |
-| Model against transistors, codes 0, 128, 255 | | 0.28 | | at most 1.5 | % | model, extracted core |
-| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.52 | -0.08 to 0.36 | within 1 | counts | whole macro, extracted core |
+| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -117.0 | | at most -110 | dBc/Hz | model |
+| Model against transistors, codes 0, 128, 255 | | 0.29 | | at most 1.5 | % | model, extracted core |
+| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.10 | -0.08 to 0.36 | within 1 | counts | whole macro, extracted core |
 | Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW | whole macro, extracted core |
 | Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA | schematic |
 | Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF | schematic |
@@ -85,10 +85,10 @@ has a gain of only about 15 and loses it where slow code 0 needs the top source 
 note on the regulated swing).
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. Leeson's
-formula takes the noise factor F = 3.15 from .noise of the driven extracted core at its operating
-point, the loaded Q of 7.90, and a signal power of 1.46 mW from the model's amplitude and the
+formula takes the noise factor F = 3.21 from .noise of the driven extracted core at its operating
+point, the loaded Q of 7.91, and a signal power of 1.62 mW from the model's amplitude and the
 tank's loss, at code 149 (5.500 GHz). The sum is L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2))
-with kT = 4.144 zJ, and it gives -96.7, -116.7 and -136.7 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
+with kT = 4.144 zJ, and it gives -97.0, -117.0 and -137.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
 The pair's flicker noise is left out of it.
 
 ## Model
@@ -99,12 +99,12 @@ corner it runs, from the extracted core and the amplitude loop at each code's op
 
 | Code | c (fF) | g (mS) | g1 (mS) | g3 (mA/V^3) | Model (GHz) | Transistors (GHz) | Model swing (V) | Transistor swing (V) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1084.0 | 0.712 | 6.41 | 3.72 | 4.801 | 4.814 | 0.836 | 0.815 |
-| 128 | 866.8 | 0.747 | 5.69 | 3.23 | 5.376 | 5.391 | 0.896 | 0.875 |
-| 255 | 621.1 | 0.838 | 4.85 | 2.89 | 6.360 | 6.376 | 0.927 | 0.885 |
+| 0 | 1084.0 | 0.712 | 6.44 | 3.72 | 4.801 | 4.814 | 0.843 | 0.818 |
+| 128 | 867.0 | 0.743 | 5.80 | 3.08 | 5.375 | 5.390 | 0.945 | 0.930 |
+| 255 | 621.6 | 0.833 | 4.89 | 2.81 | 6.357 | 6.375 | 0.953 | 0.917 |
 
-The figures are at typical, from the model bench of the same run. The model reads 0.25 to
-0.28 % low in frequency and 2 to 5 % high in swing.
+The figures are at typical, from the model bench of the same run. The model reads 0.28 to
+0.29 % low in frequency and 2 to 4 % high in swing.
 
 ## Test mode
 
@@ -125,7 +125,7 @@ count is 0.78125 MHz at WSEL 8.
 | Window close to DONE | 2 REFCLK cycles |
 | SCK | at most REFCLK/16, SDO sampled on the rising edge |
 
-Switching TEST_EN moves the tank frequency by at most 1.27 MHz (core bench, fast corner, code
+Switching TEST_EN moves the tank frequency by at most 1.44 MHz (core bench, fast corner, code
 255 after the step from code 0, extracted core), which is less than one code step there. The divider's input capacitance differs by at most
 0.25 fF between the two modes.
 

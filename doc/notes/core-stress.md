@@ -22,6 +22,12 @@ where the drain still peaks at 1.56 V at typical and 1.67 V at fast about 3 ns a
 so the next step is a smaller full start-up current at fast, for example a top source gate
 pulled to a replica level instead of VSS.
 
+The limiter's speed still rests on that small capacitor. When XcComp was raised to 35 um for the
+loop's phase margin, the drain peaked at 1.698 V at fast, code 0, 2.9 ns after the ramp
+(sign-off run of commit d68a7b3, extracted core). The margin now comes from a second MIM behind
+2.9 kohm instead, and with it the drain peaks at 1.598 V there (see the note on the amplitude
+loop's phase margin).
+
 ## Varactors after a 0 to 255 step
 
 A step from code 0 to 255 keeps the bank's charge while its capacitance falls, so the envelope
