@@ -119,7 +119,7 @@ def run(low_hz, high_hz, phase=0.0, jitter_ps=0.0, seed=1, name="retest", cycle_
 
     command = ["vvp", "-n", str(image), f"+low_hz={low_hz:.3f}", f"+high_hz={high_hz:.3f}",
                f"+phase={phase:.6f}", f"+jitter_ps={jitter_ps:.6f}", f"+seed={seed}",
-               f"+wsel={WSEL}", "+waits=waits.txt"]
+               f"+wsel={WSEL}", f"+readings={len(waits)}", "+waits=waits.txt"]
     if cycle_limit is not None:
         command.append(f"+cycle_limit={cycle_limit}")
     sim = subprocess.run(command, cwd=folder, capture_output=True, text=True)

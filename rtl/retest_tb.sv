@@ -5,7 +5,6 @@
 module retest_tb;
 
     localparam real    REF_PERIOD = 20.0;
-    localparam integer READINGS = 13;
     localparam integer START_HIGH_CYCLES = 3;
 
     logic        refclk = 1'b0;
@@ -36,12 +35,14 @@ module retest_tb;
     integer done_cycles;
     integer cycle_limit = 80000;
     string  waits_path;
-    integer waits [READINGS];
+    integer readings;
+    integer waits [];
 
     task automatic read_settings();
         integer file;
         integer found;
         integer extra;
+        integer wait_cycles;
         if (!$value$plusargs("low_hz=%f", low_hz) || !$value$plusargs("high_hz=%f", high_hz))
             $fatal(1, "retest_tb: +low_hz and +high_hz are required");
         if (!(low_hz > 0.0) || !(high_hz > 0.0))
@@ -59,20 +60,24 @@ module retest_tb;
         if (jitter_ps < 0.0)
             $fatal(1, "retest_tb: +jitter_ps must not be negative");
 
+        if (!$value$plusargs("readings=%d", readings) || readings < 1)
+            $fatal(1, "retest_tb: +readings of at least 1 is required");
+        waits = new[readings];
         if (!$value$plusargs("waits=%s", waits_path))
             $fatal(1, "retest_tb: +waits is required");
         file = $fopen(waits_path, "r");
         if (file == 0)
             $fatal(1, "retest_tb: cannot open %s", waits_path);
-        for (int index = 0; index < READINGS; index++) begin
-            found = $fscanf(file, "%d", waits[index]);
+        for (int index = 0; index < readings; index++) begin
+            found = $fscanf(file, "%d", wait_cycles);
             if (found != 1)
-                $fatal(1, "retest_tb: %s holds fewer than %0d waits", waits_path, READINGS);
-            if (waits[index] < 0)
+                $fatal(1, "retest_tb: %s holds fewer than %0d waits", waits_path, readings);
+            if (wait_cycles < 0)
                 $fatal(1, "retest_tb: negative wait in %s", waits_path);
+            waits[index] = wait_cycles;
         end
         if ($fscanf(file, "%d", extra) == 1)
-            $fatal(1, "retest_tb: %s holds more than %0d waits", waits_path, READINGS);
+            $fatal(1, "retest_tb: %s holds more than %0d waits", waits_path, readings);
         $fclose(file);
     endtask
 
@@ -132,7 +137,7 @@ module retest_tb;
     task automatic retest_code(input string code, input real freq);
         tank_hz = freq;
         #(100);
-        for (int index = 0; index < READINGS; index++)
+        for (int index = 0; index < readings; index++)
             reading(code, index);
     endtask
 

@@ -135,7 +135,7 @@ step of PK - PR then rises without overshoot, so the overshoot is under the post
 0.1 % and its margin reads 73.8 degrees, the floor's value. The second-order fit leaves 2.4 to
 3.1 % of the step as residual against 0.3 to 0.7 % before, because a pole-zero pair adds a slow
 tail that a second-order step cannot follow, so its margins are rough figures. In the core bench
-at fast, code 0 the loop settled in 4.7 ns after the step (5.5 ns with 22 um). The 1 kohm branch
+at fast, code 0 the loop settled in 4.7 ns after the step (5.5 ns with the 35 um XcComp). The 1 kohm branch
 was stopped, since its stress was already over that of the 2.9 kohm one.
 
 With the kept fix, at every corner and code (the deck's settle is now 80 ns, so `make loop-margin`
