@@ -58,9 +58,16 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, since the core's small one
+# would otherwise wait for the macro's whole run; the logs are printed in turn at the end.
 signoff: setup cosim layout model
-	@status=0; for config in $(CHECKS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CHECKS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CHECKS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # Unit-cell C-V figures (not part of CI)
