@@ -14,6 +14,9 @@ UNITS = [f"xu{u}" for u in range(64)]
 LSB_CELLS = {"xhalf": "var_half", "xquarter": "var_quarter"}
 CELLS = UNITS + list(LSB_CELLS)
 CHECK_CODES = (0, 128, 255)
+DUMMY = 63
+LINES = ([f"rf{r}" for r in range(8)] + [f"rp{r}" for r in range(8)]
+         + [f"c{c}" for c in range(8)] + ["dh", "dq"])
 
 # drive, at the tank's regulated swing and the bank's share of it behind the coupling MIM
 F_DRIVE = 5.5e9
@@ -213,10 +216,10 @@ def control_nets(netlist, cells, core="xcore"):
 
     In a flat extraction a net is named after the schematic only where the match pairs it
     uniquely. Two cells on the same row and column lines are interchangeable, so their K nets
-    keep the extractor's names. They are found here as the nets that are drain, source and bulk
-    of varactor fingers gated by BP, and given to the unnamed cells of the same finger count in
-    name order. Interchangeable cells switch together at every code, so the order does not change
-    the bank.
+    keep the extractor's names. They are found here as the wells of varactors gated by BP
+    (drain, source and bulk on one net), and each goes to an unnamed cell of its own row line,
+    DH, DQ or no line at all (the dummy), in name order. Interchangeable cells switch together
+    at every code, so the order does not change the bank.
     """
     nets, missing = {}, []
     for cell in cells:
@@ -226,25 +229,41 @@ def control_nets(netlist, cells, core="xcore"):
             missing.append(cell)
     if not missing:
         return nets
+
+    # lines gating a device on each well
     body = subckt_body(netlist, "core").lower()
-    fingers = {}
-    for line in body.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].startswith("x") and fields[2] == "bp" \
-                and fields[1] == fields[3] == fields[4]:
-            fingers[fields[1]] = fingers.get(fields[1], 0) + 1
+    devices = [line.split() for line in body.splitlines()]
+    devices = [fields for fields in devices if len(fields) > 5 and fields[0].startswith("x")]
+    wells = {fields[1] for fields in devices
+             if fields[2] == "bp" and fields[1] == fields[3] == fields[4]}
+    gates = {well: set() for well in wells}
+    for fields in devices:
+        for net in (fields[1], fields[3]):
+            if net in gates and fields[2] in LINES:
+                gates[net].add(fields[2])
+
     named = {net.split(".", 1)[1] for net in nets.values()}
-    spare = sorted(net for net in fingers if net not in named)
-    expected = {"xhalf": 2, "xquarter": 1}
+    spare = sorted(well for well in wells if well not in named)
     for cell in missing:
-        count = expected.get(cell, 4)
-        match = [net for net in spare if fingers[net] == count]
+        key = cell_line(cell)
+        match = [well for well in spare
+                 if (key in gates[well] if key else not gates[well])]
         if not match:
             raise SweepError(f"core has neither an instance {cell} nor a net {cell}_k, and no "
-                             f"unnamed varactor net of {count} fingers is left")
+                             f"unnamed varactor well on {key or 'no line'} is left")
         nets[cell] = f"{core}.{match[0]}"
         spare.remove(match[0])
     return nets
+
+
+def cell_line(cell):
+    """The line that tells a cell's decoder apart: its row's RF, DH, DQ, or none for the dummy."""
+    if cell == "xhalf":
+        return "dh"
+    if cell == "xquarter":
+        return "dq"
+    unit = int(cell[2:])
+    return None if unit == DUMMY else f"rf{unit // 8}"
 
 
 def by_code(table, names, path):
@@ -312,10 +331,6 @@ def cells_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-LINES = ([f"rf{r}" for r in range(8)] + [f"rp{r}" for r in range(8)]
-         + [f"c{c}" for c in range(8)] + ["dh", "dq"])
-
-
 def gray(index):
     index = np.asarray(index, dtype=int)
     return index ^ (index >> 1)
@@ -342,27 +357,51 @@ def encoder_deck():
     return "\n".join(lines) + "\n"
 
 
-def decoder_deck(levels, nets):
-    """The core's local decoders at every code, each line held at the encoder's own DC level.
+def dc_core(netlist):
+    """The core subcircuit as core_dc, without the MOS devices whose drain, source and bulk are
+    one net (varactors and decoupling fingers). They carry no DC current and set no DC level, and
+    on the extracted core they are two thirds of the transistors and of a DC pass's CPU."""
+    # the body starts with the rest of the .subckt line, the ports
+    ports, body = subckt_body(netlist, "core").split("\n", 1)
+    if body.lstrip().startswith("+"):
+        raise SweepError("core ports run onto a continuation line")
+    kept = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xXmM" and re.fullmatch(
+                r"sg13_lv_[np]mos", fields[5], re.IGNORECASE) \
+                and fields[1].lower() == fields[3].lower() == fields[4].lower():
+            continue
+        kept.append(line)
+    return "\n".join([f".subckt core_dc{ports}", *kept, ".ends core_dc"])
+
+
+def decoder_deck(levels, nets, netlist, title="sweep: core decoders at every code, lines from "
+                 "the encoder pass", output="decoders.txt"):
+    """The core's local decoders at DC, one point for each entry of every line's levels.
 
     The encoder and the core run apart because together they need about twice the CPU: every
     Newton iteration of a flip deep in the encoder evaluates the whole bank too.
     """
-    lines = ["* sweep: core decoders at every code, lines from the encoder pass", *deck_header(),
-             "", "Vdd vdd 0 {vdd}", "Vindex index 0 0"]
+    points = {len(level) for level in levels.values()}
+    if len(points) != 1 or set(levels) != set(LINES):
+        raise SweepError("decoder pass needs every line at the same number of points")
+    count = points.pop()
+    lines = [f"* {title}", *deck_header(), "", dc_core(netlist), "",
+             "Vdd vdd 0 {vdd}", "Vindex index 0 0"]
     for line in LINES:
-        points = ",".join(f"{index},{level:.6g}" for index, level in enumerate(levels[line]))
-        lines.append(f"B{line} {line} 0 v=pwl(v(index),{points})")
+        pairs = ",".join(f"{index},{level:.6g}" for index, level in enumerate(levels[line]))
+        lines.append(f"B{line} {line} 0 v=pwl(v(index),{pairs})")
     saves = [f"v({net})" for net in nets.values()]
     lines += ["Vvb vb 0 0.2",
               f"Vcm p 0 {TANK_CM}", "Rn p n 1", "Rct p ct 1",
-              "Xcore p n ct vdd vb " + " ".join(LINES) + " vdd 0 core",
+              "Xcore p n ct vdd vb " + " ".join(LINES) + " vdd 0 core_dc",
               "", ".control", "set num_threads=1",
               "option reltol=1e-3",
               "save " + " ".join(saves),
-              "dc Vindex 0 255 1",
+              f"dc Vindex 0 {count - 1} 1",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=6",
-              "wrdata decoders.txt " + " ".join(saves), ".endc", ".end"]
+              f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -506,7 +545,8 @@ def main():
     cpu["encoder"] = simulate(folder, "encoder", encoder_deck(), ["encoder.txt"])
     levels = by_code(read_table(folder / "encoder.txt", "v-sweep"), LINES, "encoder.txt")
     in_gray = {line: level[gray(np.arange(CODES))] for line, level in levels.items()}
-    cpu["decoders"] = simulate(folder, "decoders", decoder_deck(in_gray, nets), ["decoders.txt"])
+    cpu["decoders"] = simulate(folder, "decoders", decoder_deck(in_gray, nets, netlist),
+                               ["decoders.txt"])
     controls = by_code(read_table(folder / "decoders.txt", "v-sweep"), nets.values(),
                        "decoders.txt")
     states = cell_states({cell: controls[net] for cell, net in nets.items()}, vdd)

@@ -214,17 +214,42 @@ def test_netlist_reading():
         sweep.spice_number("abc")
 
 
-def flat_core(unnamed=("xu10", "xu11")):
-    """A flat core with four varactor fingers a unit, two on the half and one on the quarter,
-    where the cells in unnamed have K nets named by the extractor."""
-    lines = [".subckt core P N BP BN VDD VSS"]
+def cell_lines(cell):
+    """Row, partial and column lines of a cell's decoder, as the schematic core wires them."""
+    if cell == "xhalf":
+        return "dh", "vss", "vss"
+    if cell == "xquarter":
+        return "dq", "vss", "vss"
+    unit = int(cell[2:])
+    if unit == 63:
+        return "vss", "vss", "vss"
+    row, offset = divmod(unit, 8)
+    column = offset if row % 2 == 0 else 7 - offset
+    return f"rf{row}", f"rp{row}", f"c{column}"
+
+
+def flat_core(unnamed=("xu10", "xu11"), fingers=None):
+    """A flat core with varactor fingers, decoder and decoupling on every cell, where the cells
+    in unnamed have K nets named by the extractor."""
+    lines = [".subckt core P N CT VG VB RF0 C5 VDD VSS"]
     for index, cell in enumerate(sweep.CELLS):
         net = f"well_{index}" if cell in unnamed else f"{cell}_k"
-        count = {"xhalf": 2, "xquarter": 1}.get(cell, 4)
+        rf, rp, column = cell_lines(cell)
+        count = fingers or {"xhalf": 2, "xquarter": 1}.get(cell, 4)
         for finger in range(count):
-            lines.append(f"X{cell}{finger} {net} bp {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
-            lines.append(f"Y{cell}{finger} {net} bn {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
-    lines.append(".ends core")
+            lines.append(f"X{cell}p{finger} {net} bp {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
+            lines.append(f"X{cell}n{finger} {net} bn {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
+        lines += [f"X{cell}a vdd {rf} {cell}_k1 vdd sg13_lv_pmos w=0.6u l=0.13u",
+                  f"X{cell}b {cell}_k1 {rp} {net} vdd sg13_lv_pmos w=0.6u l=0.13u",
+                  f"X{cell}c {net} {column} {cell}_k1 vdd sg13_lv_pmos w=0.6u l=0.13u",
+                  f"X{cell}d vss {rf} {net} vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"X{cell}e {cell}_k2 {rp} {net} vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"X{cell}f vss {column} {cell}_k2 vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"X{cell}g vss {net} vss vss sg13_lv_nmos w=1.5u l=1u"]
+    lines += ["XmP P N VSS VSS sg13_lv_nmos w=2u l=0.13u",
+              "XcBank P bp cap_cmim w=73u l=73u",
+              "C1 bp VSS 1f",
+              ".ends core"]
     return "\n".join(lines) + "\n"
 
 
@@ -236,14 +261,45 @@ def test_control_nets_named_and_interchangeable():
     assert nets["xu12"] == "xcore.xu12_k"
 
 
-def test_control_nets_never_take_a_cell_of_another_size():
-    nets = sweep.control_nets(flat_core(("xu3", "xhalf")), sweep.CELLS)
-    assert nets["xhalf"] == "xcore.well_64" and nets["xu3"] == "xcore.well_3"
+def test_control_nets_never_take_a_cell_of_another_row_or_kind():
+    # well_3 sorts after well_15 and well_64, so name order alone would hand them out wrongly
+    nets = sweep.control_nets(flat_core(("xu3", "xu15", "xhalf", "xquarter")), sweep.CELLS)
+    assert nets["xu3"] == "xcore.well_3" and nets["xu15"] == "xcore.well_15"
+    assert nets["xhalf"] == "xcore.well_64" and nets["xquarter"] == "xcore.well_65"
+    nets = sweep.control_nets(flat_core(("xu63", "xu62")), sweep.CELLS)
+    assert nets["xu63"] == "xcore.well_63" and nets["xu62"] == "xcore.well_62"
+
+
+def test_control_nets_do_not_count_fingers():
+    nets = sweep.control_nets(flat_core(("xu10", "xu11", "xhalf"), fingers=2), sweep.CELLS)
+    assert {nets["xu10"], nets["xu11"]} == {"xcore.well_10", "xcore.well_11"}
+    assert nets["xhalf"] == "xcore.well_64"
 
 
 def test_control_nets_missing_fail():
     with pytest.raises(sweep.SweepError):
         sweep.control_nets(flat_core(("xu10",)).replace("well_10", "xu9_k"), sweep.CELLS)
+    # a well whose decoder sits on another row's lines is no cell of this row
+    moved = flat_core(("xu10",)).replace("Xxu10a vdd rf1", "Xxu10a vdd rf2") \
+        .replace("Xxu10d vss rf1", "Xxu10d vss rf2")
+    with pytest.raises(sweep.SweepError):
+        sweep.control_nets(moved, sweep.CELLS)
+
+
+def test_dc_core_drops_only_wells_and_decoupling():
+    netlist = flat_core()
+    core = sweep.dc_core(netlist)
+    assert core.splitlines()[0] == ".subckt core_dc P N CT VG VB RF0 C5 VDD VSS"
+    assert core.splitlines()[-1] == ".ends core_dc"
+    kept = [line.split()[0] for line in core.splitlines()[1:-1]]
+    # six decoder devices a cell, the pair, the MIM and the wire capacitor stay
+    assert len(kept) == 6 * len(sweep.CELLS) + 3
+    assert "Xxu10a" in kept and "Xxu10f" in kept and "XmP" in kept and "XcBank" in kept
+    assert not any(name.endswith("g") or "p0" in name or "n0" in name for name in kept
+                   if name.startswith("Xxu"))
+    assert "C1" in kept
+    with pytest.raises(sweep.SweepError):
+        sweep.dc_core(netlist.replace(".subckt core ", ".subckt coreX "))
 
 
 def cell_tables(high=33e-15, low=10e-15):
