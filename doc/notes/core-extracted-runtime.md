@@ -49,3 +49,52 @@ Runs: `ngspice` on copies of the core bench deck of the ff/wcs crossing run (fir
 MIMs at 11 um) cut to 6 ns, once with Sparse 1.3, once with KLU and once with KLU on the merged
 core; the sweep's `core.sp` of the slow run with the same MIMs, once with Magic's core and once
 with the merged core; and its `decoders.sp`, once with Sparse 1.3 and once with KLU.
+
+## The sweep's decoder pass
+
+The decoder pass is a DC sweep of the extracted core over the 256 codes, and in the sweep at tt
+it took about half of every sample (40 to 47 of 85 to 95 CPU-seconds, run folder
+`/work/runs/decoders-sweep-base`, `signoff sim signoff/anavarlc.toml sweep --corner tt -j 1`).
+ngspice's `rusage` on the deck of sample 1 gave 7589 Newton iterations for the 256 points, and
+41.8 of the 43.9 s of analysis were matrix load. A point where no line moves takes 2 iterations,
+and a point where a cell flips takes about 30, whatever the tolerances. With reltol 1e-2 or 1e-4,
+vntol 1e-3, abstol 1e-9, gmin 1e-10 or itl2 10 a 16-code piece took 483 to 500 iterations against
+499, and half or quarter steps of the index (the lines moving in two or four parts) took 11304 and
+10319 iterations for the whole pass. Visiting the codes in code order in place of Gray order took
+8179. None of these was kept.
+
+What was kept is a smaller circuit. Two thirds of the core's transistors are varactor fingers
+and decoupling fingers, whose drain, source and bulk are one net. They carry no DC current and set
+no DC level, but every Newton iteration evaluates them. `dc_core` in `meas/sweep.py` now writes the
+core subcircuit into the decoder deck as `core_dc` without them (1046 of 1504 transistors on the
+extracted core), and the deck instantiates that. The rule reads the device's nets only, so it holds
+when the cells' decoupling becomes a MIM or the varactors lose fingers. In a schematic run the
+fingers sit inside the cell subcircuits and stay.
+
+| Sweep at tt, 5 samples | Before (`decoders-sweep-base`) | After (`decoders-sweep-after`) |
+|---|---|---|
+| decoders, ngspice CPU a sample | 40.4 to 46.9 s | 13.0 to 14.7 s |
+| whole sample (cells, encoder, decoders, core) | 85.0 to 95.4 s | 59.3 to 64.0 s |
+| `/usr/bin/time -v` of the run, user + system | 458.0 s | 322.4 s |
+| step_min | 3.6388 to 3.7116 MHz | 3.6388 to 3.7116 MHz |
+| step_max | 12.346 to 12.372 MHz | 12.346 to 12.372 MHz |
+
+Both runs are on the extracted core of the same commit's layout, with the same seeds. Every
+control node at all 256 codes agreed within 21 uV in each of the five samples, and no cell changed
+state, so each sample's `codes.txt` (frequency and tank capacitance of every code) is the same to
+the last printed digit. The largest difference is on K nodes at VDD (1.199979 V before, 1.2 V
+after), which is the gate leakage of the decoupling NMOS that the DC core leaves out. The CPU
+figures include the extraction that each `signoff sim` runs once. The machine was shared with
+other simulations during both runs.
+
+## The column-line fault
+
+The planted column-line fault used to fail step_min, so a fault check reran the sweep's 15
+samples (5 at each corner), about 30 CPU-minutes in CI. It now fails the row `bank_states` of its
+own short bench (see the note on bank states), a DC pass of the extracted core's decoders at 64
+codes with the DC core above. On a patched copy of the worktree the three corners took 22.6
+CPU-seconds for the whole `signoff sim` (3.8 to 5.0 s of ngspice a corner, run folder
+`/work/runs/decoders-fault-bank`), and the design itself took 22.9 CPU-seconds
+(`/work/runs/decoders-bank-design`). The fault check therefore drops from about 30 CPU-minutes
+to under half a minute, and the new row adds about as much to the main pass.
+

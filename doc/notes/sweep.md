@@ -15,7 +15,7 @@ arithmetic. It is a command bench, so it takes every block from `$SIGNOFF_NETLIS
 |---|---|---|
 | Cells | `cells.sp`: the 64 units (63 switched and the dummy), the half and the quarter, each its own instance, BP and BN driven at 0.35 V peak, 5.5 GHz, around VB from gm_bias and vb_buf | per-side capacitance of every cell, high and low |
 | Encoder | `encoder.sp`: the encoder alone, DC sweep over all 256 codes | the level of every row, column, DH and DQ line at every code |
-| Decoders | `decoders.sp`: the core, its lines held at the encoder's DC levels, DC sweep over all 256 codes | the control node K of every cell at every code |
+| Decoders | `decoders.sp`: the core without its varactor and decoupling fingers (`core_dc`), its lines held at the encoder's DC levels, DC sweep over all 256 codes | the control node K of every cell at every code |
 | Core | `core.sp`: the core with gm_bias, vb_buf, amp_loop, the CML divider input (bias, TEST_EN = 0) and the 15 fF LO load a side, P and N driven at 0.4 V peak (0.8 V differential, the loop's set point) around 0.65 V, its lines at the encoder's levels for codes 0, 128 and 255 in three runs | input admittance and the bank's share of the swing at codes 0, 128 and 255 |
 
 Each cell's capacitance comes from the fundamental of its drive current over two whole cycles,
@@ -182,6 +182,9 @@ CPU-minutes in CI.
   Parasitics that differ from cell to cell are not seen.
 - The DC pass holds VB at 0.2 V and the tank at 0.65 V, since only logic levels count there.
 - Both DC passes run with reltol 1e-3, because they need logic levels only.
+- The decoder pass leaves out every MOS device of the core whose drain, source and bulk are one
+  net. At tt the control nodes moved by at most 21 uV and no cell changed state at any code (see
+  the note on run time on the extracted core).
 
 ## Planted fault
 
@@ -193,10 +196,13 @@ step_max from 20.32 to 22.24 MHz (from code 47 to 48).
 
 On the extracted core units 10 and 11 become interchangeable, so the match names neither K net
 and the first extracted fault run stopped on a missing net. `control_nets` in `meas/sweep.py`
-now finds such nets as the drain, source and bulk of varactor fingers gated by BP and gives them
-to the unnamed cells of the same finger count. `signoff sim signoff/anavarlc.toml sweep --corner
-tt --samples 0` on a copy with the patch applied then gave step_min -12.85 MHz and step_max
-21.75 MHz.
+now finds such nets as the wells of varactors gated by BP and gives each to an unnamed cell of the
+same row line (DH, DQ, or no line for the dummy), never by the number of fingers.
+`signoff sim signoff/anavarlc.toml sweep --corner tt --samples 0` on a copy with the patch applied
+gave step_min -12.85 MHz and step_max 21.75 MHz.
+
+The fault now fails the row `bank_states` of a short DC bench in place of step_min, so its check
+no longer reruns the sweep's 15 samples (see the note on bank states).
 
 ## Problems met
 
