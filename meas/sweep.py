@@ -13,6 +13,8 @@ CODES = 256
 UNITS = [f"xu{u}" for u in range(64)]
 LSB_CELLS = {"xhalf": "var_half", "xquarter": "var_quarter"}
 CELLS = UNITS + list(LSB_CELLS)
+# gate width of one varactor side (cells/var_unit.spice and the LSB cells)
+VARACTOR_WIDTH = {"unit": 5.4e-6, "xhalf": 2.7e-6, "xquarter": 1.35e-6}
 CHECK_CODES = (0, 128, 255)
 
 # drive, at the tank's regulated swing and the bank's share of it behind the coupling MIM
@@ -214,9 +216,9 @@ def control_nets(netlist, cells, core="xcore"):
     In a flat extraction a net is named after the schematic only where the match pairs it
     uniquely. Two cells on the same row and column lines are interchangeable, so their K nets
     keep the extractor's names. They are found here as the nets that are drain, source and bulk
-    of varactor fingers gated by BP, and given to the unnamed cells of the same finger count in
-    name order. Interchangeable cells switch together at every code, so the order does not change
-    the bank.
+    of varactor fingers gated by BP, and given to the unnamed cells of the same total gate width
+    in name order. Interchangeable cells switch together at every code, so the order does not
+    change the bank.
     """
     nets, missing = {}, []
     for cell in cells:
@@ -227,21 +229,23 @@ def control_nets(netlist, cells, core="xcore"):
     if not missing:
         return nets
     body = subckt_body(netlist, "core").lower()
-    fingers = {}
+    widths = {}
     for line in body.splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[0].startswith("x") and fields[2] == "bp" \
                 and fields[1] == fields[3] == fields[4]:
-            fingers[fields[1]] = fingers.get(fields[1], 0) + 1
+            width = [spice_number(field[2:]) for field in fields if field.startswith("w=")]
+            if len(width) != 1:
+                raise SweepError(f"varactor finger without one width: {line.strip()}")
+            widths[fields[1]] = widths.get(fields[1], 0.0) + width[0]
     named = {net.split(".", 1)[1] for net in nets.values()}
-    spare = sorted(net for net in fingers if net not in named)
-    expected = {"xhalf": 2, "xquarter": 1}
+    spare = sorted(net for net in widths if net not in named)
     for cell in missing:
-        count = expected.get(cell, 4)
-        match = [net for net in spare if fingers[net] == count]
+        width = VARACTOR_WIDTH.get(cell, VARACTOR_WIDTH["unit"])
+        match = [net for net in spare if abs(widths[net] - width) < 0.01 * width]
         if not match:
             raise SweepError(f"core has neither an instance {cell} nor a net {cell}_k, and no "
-                             f"unnamed varactor net of {count} fingers is left")
+                             f"unnamed varactor net of {width * 1e6:g} um is left")
         nets[cell] = f"{core}.{match[0]}"
         spare.remove(match[0])
     return nets

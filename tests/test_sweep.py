@@ -215,15 +215,15 @@ def test_netlist_reading():
 
 
 def flat_core(unnamed=("xu10", "xu11")):
-    """A flat core with four varactor fingers a unit, two on the half and one on the quarter,
-    where the cells in unnamed have K nets named by the extractor."""
+    """A flat core with two 2.7 um varactor fingers a unit, one on the half and one of 1.35 um
+    on the quarter, where the cells in unnamed have K nets named by the extractor."""
     lines = [".subckt core P N BP BN VDD VSS"]
     for index, cell in enumerate(sweep.CELLS):
         net = f"well_{index}" if cell in unnamed else f"{cell}_k"
-        count = {"xhalf": 2, "xquarter": 1}.get(cell, 4)
+        count, width = {"xhalf": (1, "2.7u"), "xquarter": (1, "1.35u")}.get(cell, (2, "2.7u"))
         for finger in range(count):
-            lines.append(f"X{cell}{finger} {net} bp {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
-            lines.append(f"Y{cell}{finger} {net} bn {net} {net} sg13_lv_pmos w=1.35u l=0.5u")
+            lines.append(f"X{cell}{finger} {net} bp {net} {net} sg13_lv_pmos ad=0.2p w={width} l=0.5u")
+            lines.append(f"Y{cell}{finger} {net} bn {net} {net} sg13_lv_pmos ad=0.2p w={width} l=0.5u")
     lines.append(".ends core")
     return "\n".join(lines) + "\n"
 
@@ -239,6 +239,17 @@ def test_control_nets_named_and_interchangeable():
 def test_control_nets_never_take_a_cell_of_another_size():
     nets = sweep.control_nets(flat_core(("xu3", "xhalf")), sweep.CELLS)
     assert nets["xhalf"] == "xcore.well_64" and nets["xu3"] == "xcore.well_3"
+
+
+def test_control_nets_tell_half_from_quarter_by_width():
+    core = flat_core(("xhalf", "xquarter")).replace("well_65", "well_0")
+    nets = sweep.control_nets(core, sweep.CELLS)
+    assert nets["xhalf"] == "xcore.well_64" and nets["xquarter"] == "xcore.well_0"
+
+
+def test_control_nets_finger_without_width_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.control_nets(flat_core(("xhalf",)).replace("w=2.7u ", ""), sweep.CELLS)
 
 
 def test_control_nets_missing_fail():
