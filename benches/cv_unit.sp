@@ -1,24 +1,23 @@
 * unit varactor large-signal C-V, both orientations
 
-.param wf=1.35u lf=0.5u
+.param wf=2.7u lf=0.5u
 .param fo=5.5e9 aside=0.35
 .param t0={12/fo} t1={32/fo}
 
 * one side of a unit: gate on the bank node (a)
 .subckt cv_side_a bank ctl vdd vss
-Xvar ctl bank ctl ctl sg13_lv_pmos w={4*wf} l={lf} ng=4
+Xvar ctl bank ctl ctl sg13_lv_pmos w={2*wf} l={lf} ng=2
 .ends
 
 * one side of a unit: well, source and drain on the bank node (b)
 .subckt cv_side_b bank ctl vdd vss
-Xvar bank ctl bank bank sg13_lv_pmos w={4*wf} l={lf} ng=4
+Xvar bank ctl bank bank sg13_lv_pmos w={2*wf} l={lf} ng=2
 .ends
 
-* control node: decoder stand-in and its MOS decoupling
+* control node: decoder stand-in and its decoupling MIM
 .subckt cv_ctl ctl drive vdd vss
 Rdrv drive ctl 3k
-Xdn vss ctl vss vss sg13_lv_nmos w=6u l=1u ng=4
-Xdp vdd ctl vdd vdd sg13_lv_pmos w=6u l=1u ng=4
+Xdec ctl vss cap_cmim w=10u l=6u
 .ends
 
 * drive of one cell's two sides, with the P side's current split into its quadrature and
@@ -88,6 +87,7 @@ Xb10lo1 vdd 0 cv_case_b vb=1.0 amp={aside} ctl={vdd}
 Xb10lo15 vdd 0 cv_case_b vb=1.0 amp={1.5*aside} ctl={vdd}
 
 .options reltol=1e-4 method=gear
+.csparam t0 = {t0}
 .csparam t1 = {t1}
 
 .control
@@ -100,6 +100,10 @@ foreach case a0hi1 a0hi15 a0lo1 a0lo15 a1hi1 a1hi15 a1lo1 a1lo15 a2hi1 a2hi15 a2
   let g_end = g_wave[length(g_wave) - 1]
   echo "c_{$case}_ff = $&c_end"
   echo "g_{$case}_us = $&g_end"
+  meas tran khi_{$case} max v(x{$case}.k) from=$&t0 to=$&t1
+  meas tran klo_{$case} min v(x{$case}.k) from=$&t0 to=$&t1
+  let k_ripple = (khi_{$case} - klo_{$case}) * 1e3
+  echo "k_{$case}_mv = $&k_ripple"
 end
 .endc
 

@@ -2,9 +2,9 @@
 .subckt var_unit BP BN RF RP C VDD VSS
 
 * varactors, gate on the bank node
-* 4 fingers a side: 34 fF high at tt, about 23 fF of swing
-XvarP K BP K K sg13_lv_pmos w=5.4u l=0.5u ng=4
-XvarN K BN K K sg13_lv_pmos w=5.4u l=0.5u ng=4
+* 2 fingers of 2.7 um a side: 34 fF high at tt, about 23 fF of swing
+XvarP K BP K K sg13_lv_pmos w=5.4u l=0.5u ng=2
+XvarN K BN K K sg13_lv_pmos w=5.4u l=0.5u ng=2
 
 * decoder K = not(RF + RP.C)
 XpRF K1 RF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -15,7 +15,7 @@ XnRP K RP K2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XnC K2 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * control node decoupling
-* The P and N varactor currents add at 2f on K, so it is held by about 90 fF in either state.
-XdecN VSS K VSS VSS sg13_lv_nmos w=6u l=1u ng=4
-XdecP VDD K VDD VDD sg13_lv_pmos w=6u l=1u ng=4
+* The P and N varactor currents add at 2f on K, so it is held by 91 fF in either state.
+* A MIM over the cell: no channel in series and two devices fewer in the extraction.
+XcDec K VSS cap_cmim w=10u l=6u
 .ends var_unit

@@ -12,15 +12,16 @@ set fix_side 10.0
 set bank_side 73.0
 set feed_w 1.0
 set feed_l 1.65
-set var_finger_w 1.35
 set var_l 0.5
-set var_nf {var_unit 4 var_half 2 var_quarter 1}
+set var_fingers {var_unit {2 2.7} var_half {1 2.7} var_quarter {1 1.35}}
 set dec_pw 0.6
 set dec_nw 0.3
 set dec_l 0.13
-set decap_w 6.0
-set decap_l 1.0
-set decap_nf 4
+set decap_w 10.0
+set decap_l 6.0
+
+# row pitch of the unit cells, kept from the MOS-decoupled cell so that the tank floorplan stays put
+set cell_w 52.4
 
 # dummy unit 63: control input and the rail it is tied to
 set dummy_ties {RF VSS RP VSS C VSS}
@@ -171,33 +172,28 @@ proc strap {inst side} {
     hwire metal3 0 $xr [strip $inst [expr {$side < 0 ? 0 : $nf}]]
 }
 
-# ---- bank cell: varactor pair, local decoder and decoupling ----
+# ---- bank cell: varactor pair, local decoder and decoupling MIM ----
 set gap 0.8
 set slot 0.6
-proc bank_cell {name nfvar} {
-    global var_finger_w var_l dec_pw dec_nw dec_l decap_w decap_l decap_nf gap slot cell_geom
+proc bank_cell {name nfvar fw} {
+    global var_l dec_pw dec_nw dec_l decap_w decap_l cell_w gap slot cell_geom
 
     cellname create $name
     load $name
     set ::editcell $name
-    set var [list w $var_finger_w l $var_l nf $nfvar guard 1 viagate 0 conn_gates [expr {$nfvar > 1}]]
+    set var [list w $fw l $var_l nf $nfvar guard 1 viagate 0 conn_gates [expr {$nfvar > 1}]]
     set pdec [list w $dec_pw l $dec_l nf 1 guard 1 viagate 0 gate_to_polycont 0.5]
     set ndec [list w $dec_nw l $dec_l nf 1 guard 1 viagate 0 gate_to_polycont 0.6]
-    set fw [expr {$decap_w / $decap_nf}]
-    set pcap [list w $fw l $decap_l nf $decap_nf guard 1 viagate 0 conn_gates 1]
-    set ncap $pcap
 
     set order [list \
         XvarP sg13_lv_pmos $var 1.2 \
         XvarN sg13_lv_pmos $var $gap \
-        XdecP sg13_lv_pmos $pcap $gap \
         XpRF sg13_lv_pmos $pdec [expr {$gap + $slot}] \
         XpRP sg13_lv_pmos $pdec $gap \
         XpC sg13_lv_pmos $pdec $gap \
         XnRF sg13_lv_nmos $ndec [expr {$gap + 4 * $slot}] \
         XnRP sg13_lv_nmos $ndec $gap \
-        XnC sg13_lv_nmos $ndec $gap \
-        XdecN sg13_lv_nmos $ncap $gap]
+        XnC sg13_lv_nmos $ndec $gap]
     set cursor 0
     set edges {}
     foreach {inst type params space} $order {
@@ -207,7 +203,7 @@ proc bank_cell {name nfvar} {
         set cursor [expr {$x + $hw}]
         dict set edges $inst [expr {$x + $hw}]
     }
-    set width [expr {$cursor + $gap / 2.0}]
+    set width [expr {max($cursor + $gap / 2.0, $cell_w)}]
 
     # varactors: strips, wells and channels on K, gates on the bank lines
     strap XvarP 1
@@ -224,14 +220,6 @@ proc bank_cell {name nfvar} {
     set half_h [expr {$::unit_h / 2.0 - 0.3}]
     vwire metal5 [gate XvarP 0] [expr {-$half_h}] $half_h 0.6
     vwire metal5 [gate XvarN 0] [expr {-$half_h}] $half_h 0.6
-
-    # decoupling on K
-    strap XdecP -1
-    ring_up XdecP VDD
-    down [gate XdecP 0] [g XdecP gy] KG
-    strap XdecN -1
-    ring_up XdecN VSS
-    down [gate XdecN 0] [g XdecN gy] KG
 
     # decoder K = not(RF + RP.C)
     foreach {inst d s gnet bulk} {
@@ -250,13 +238,27 @@ proc bank_cell {name nfvar} {
         rect metal1 [expr {[gate $inst 0] - 0.23}] [expr {[g $inst gy] - 0.105}] [expr {[gate $inst 0] + 0.23}] [expr {[g $inst gy] + 0.105}]
     }
 
+    # decoupling MIM, top plate on K and bottom plate on VSS, centred between the decoder and
+    # the next cell's BP line to keep its Metal5 plate away from the bank lines
+    set plate [expr {$decap_w / 2.0 + 0.6}]
+    set xm [expr {([dict get $edges XnC] + $width + [gate XvarP 0]) / 2.0}]
+    device XcDec cap_cmim [list w $decap_w l $decap_l] $xm 0
+    set xs [expr {$xm - $plate - 1.2}]
+    via 3 $xs [ty K] t
+    vwire metal4 $xs 0 [ty K]
+    via 4 $xs 0
+    via 5 $xs 0
+    hwire metal6 0 $xs $xm 1.7
+    set top [expr {$decap_l / 2.0 + 0.6}]
+    foreach xt [list [expr {$xm - $plate + 0.5}] [expr {$xm + $plate - 0.5}]] {
+        rect metal5 [expr {$xt - 0.5}] [expr {$top - 0.1}] [expr {$xt + 0.5}] [expr {[ty VSS] + 0.15}]
+        via 4 $xt [ty VSS] t
+        via 3 $xt [ty VSS] t
+        vwire metal4 $xt [ty VDD] [ty VSS]
+    }
+
     # local tracks
-    set xlink [expr {[dict get $edges XdecP] + ($gap + $slot) / 2.0}]
-    vwire metal4 $xlink [ty KG] [ty K]
-    via 3 $xlink [ty KG] t
-    via 3 $xlink [ty K] t
-    hwire metal3 [ty K] $xk [strip XnRP 0]
-    hwire metal3 [ty KG] [gate XdecP 0] [gate XdecN 0]
+    hwire metal3 [ty K] $xk $xs
     hwire metal3 [ty K1] [strip XpRF 0] [strip XpC 1]
     hwire metal3 [ty K2] [strip XnRP 1] [strip XnC 0]
     hwire metal3 [ty C] [gate XpC 0] [gate XnC 0]
@@ -267,8 +269,9 @@ proc bank_cell {name nfvar} {
 
     # column line and tie slots between the PMOS and NMOS halves
     set x0 [expr {[dict get $edges XpC] + $gap / 2.0 + $slot / 2.0 + 0.2}]
-    dict set cell_geom $name [dict create width $width bp [gate XvarP 0] bn [gate XvarN 0] \
+    dict set cell_geom $name [dict create width $width bp [gate XvarP 0] bn [gate XvarN 0] gy $gy \
         column $x0 RF [expr {$x0 + $slot}] RP [expr {$x0 + 2 * $slot}] C [expr {$x0 + 3 * $slot}]]
+    puts "bank cell $name: devices end at $cursor, MIM at $xm, K stack at $xs, XnC ends at [dict get $edges XnC]"
 }
 
 # ---- top cell ----
@@ -302,7 +305,7 @@ proc tie {cell x0 y0 input rail} {
 proc tank_via {x y} { via 6 $x $y }
 
 set unit_h 8.8
-foreach {cell nf} $var_nf { bank_cell $cell $nf }
+foreach {cell shape} $var_fingers { bank_cell $cell {*}$shape }
 
 cellname create core
 load core
@@ -457,7 +460,7 @@ via 4 $vdd_right $vdd_trunk
 # angles; BP gathers above the array and goes to the left spine, BN below and to the right
 set mim_bottom 72.0
 set tank_y [expr {$mim_bottom + $bank_side / 2.0 + 0.6}]
-set gy_var [g XvarP gy]
+set gy_var [dict get $cell_geom var_unit gy]
 set bp_strap [expr {$vb_y - 0.3}]
 set bn_strap [expr {[unit_y -1] + [ty RP] - 1.6}]
 for {set c 0} {$c < 8} {incr c} {
