@@ -271,7 +271,6 @@ proc bank_cell {name nfvar fw} {
     set x0 [expr {[dict get $edges XpC] + $gap / 2.0 + $slot / 2.0 + 0.2}]
     dict set cell_geom $name [dict create width $width bp [gate XvarP 0] bn [gate XvarN 0] gy $gy \
         column $x0 RF [expr {$x0 + $slot}] RP [expr {$x0 + 2 * $slot}] C [expr {$x0 + 3 * $slot}]]
-    puts "bank cell $name: devices end at $cursor, MIM at $xm, K stack at $xs, XnC ends at [dict get $edges XnC]"
 }
 
 # ---- top cell ----
