@@ -8,13 +8,13 @@ macro, took 16 to 17 minutes a run in the same sign-off run.
 
 ## Cause
 
-Magic writes every finger of a drawn device as a transistor of its own. The core has 1504
+Magic writes every finger of a drawn device as a transistor of its own. The core had 1504
 transistors in the extracted netlist against 660 in the schematic, where a multi-finger device is
-one instance with `ng`. Most of them are the varactor fingers (518) and the fingers of the
-control-node decoupling devices (528). The decoupling devices keep their four 1 um fingers because
-they must hold K at twice the tank frequency, and a single long finger would put about 1.7 kohm of
-channel in series with them. In a 6 ns piece of the core bench at ff with wcs passives, the
-matrix load (the device models) took 63 of 79 CPU-seconds, at 3.3 Newton iterations a time point.
+one instance with `ng`. Most of them were the varactor fingers (518) and the fingers of the
+control-node decoupling devices (528). In a 6 ns piece of the core bench at ff with wcs passives,
+the matrix load (the device models) took 63 of 79 CPU-seconds, at 3.3 Newton iterations a time
+point. The bank cells have since been redrawn with fewer devices (below), and the core now has
+718 transistors in the extracted netlist against 528 in the schematic.
 
 ## What was tried
 
@@ -49,3 +49,81 @@ Runs: `ngspice` on copies of the core bench deck of the ff/wcs crossing run (fir
 MIMs at 11 um) cut to 6 ns, once with Sparse 1.3, once with KLU and once with KLU on the merged
 core; the sweep's `core.sp` of the slow run with the same MIMs, once with Magic's core and once
 with the merged core; and its `decoders.sp`, once with Sparse 1.3 and once with KLU.
+
+## Fewer devices in the bank cells
+
+Two changes to the bank cells (`cells/var_unit.spice`, `cells/var_half.spice`,
+`cells/var_quarter.spice` and `layout/core.tcl`) took the extracted core from 1504 to 718
+transistors.
+
+| Cell | Decoupling on K | Varactor, each side | Extracted transistors, whole core |
+|---|---|---|---|
+| before | MOS pair, 6 um by 1 um, 4 fingers each | unit 4, half 2, quarter 1 finger of 1.35 um | 1504 |
+| decoupling MIM | cap_cmim 10 um by 6 um (91 fF) to VSS | as before | 976 |
+| both | cap_cmim 10 um by 6 um (91 fF) to VSS | unit 2, half 1 finger of 2.7 um, quarter 1 of 1.35 um | 718 |
+
+The P and N varactor currents add at twice the tank frequency on K, so K needs about 90 fF in
+either state. The MOS pair gave it from one device or the other, and kept four 1 um fingers each
+so that its channel did not sit in series. A MIM of the same value has no channel at all. The
+kit's cap_cmim gives 1.5 fF/um², so 10 um by 6 um gives 90 fF plus 1.3 fF of edge. It sits over
+each cell with its bottom plate on VSS (see the core layout note). On the C-V bench at tt the
+MIM leaves the cell's capacitance within 0.005 fF and holds K's ripple within 3 % of the MOS
+pair's in every case (the varactor note has the figures).
+
+Two fingers of 2.7 um in place of four of 1.35 um halve the varactors' finger count. The unit
+and the half cell keep the same finger, and the quarter keeps its one finger of 1.35 um. In the
+model each side reads 0.42 fF more in the high state and 0.31 to 0.34 fF more in the low state.
+In the extraction the varactors' contacts and gate poly give less capacitance between the bank
+lines and K (127 fF on BP against 197 fF), so the bank lines carry less fixed capacitance and
+the frequencies and the top steps rise.
+
+## Runs before and after
+
+Each pair of runs below is the same command, one on main before the change and one on the
+change, both on the extracted core and both with other simulations sharing the machine. CPU is
+the user and system time of `/usr/bin/time -v` around `signoff sim`, which includes the
+extraction.
+
+| Run | Before (CPU-s) | Decoupling MIM (CPU-s) | Both (CPU-s) |
+|---|---|---|---|
+| `signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` | 1006 | 859 | 628 |
+| `signoff sim signoff/core.toml tank --corner tt` | 210 | 141 | 127 |
+| `signoff sim signoff/anavarlc.toml sweep --corner tt -j 1` (5 samples) | 475 | not run | 268 |
+
+The core bench at tt moved as follows (extracted core, first code 0).
+
+| Figure | Before | Decoupling MIM | Both |
+|---|---|---|---|
+| f_min (GHz) | 4.814 | 4.815 | 4.857 |
+| f_max (GHz) | 6.374 | 6.373 | 6.517 |
+| tuning range (%) | 27.88 | 27.87 | 29.18 |
+| t_start (ns) | 1.50 | 1.49 | 1.38 |
+| t_bias (ns) | 1.45 | 1.45 | 1.45 |
+| loop_settle (ns) | 6.64 | 6.30 | 6.16 |
+| stress (V) | 1.626 | 1.635 | 1.635 |
+| swing at code 0 (V) | 0.817 | 0.817 | 0.818 |
+| swing at code 255 (V) | 0.862 | 0.862 | 0.865 |
+
+The envelope of the differential output (`core_wave.txt` of each run) keeps its shape. Power-up
+peaks near 3 ns at 1.35 V before, 1.38 V with the MIM and 1.42 V with both changes, the loop
+holds it near 0.82 V from 15 ns on, and the step to code 255 at 51 ns overshoots to 1.12 V
+before and 1.15 V with both changes and settles at 0.86 V. The stress figure is VDD - BP just
+after that step in every run. It rises by 9 mV with the MIM, which the 2.7 um fingers leave as it
+is. The stress row was missed before as well.
+
+With the decoupling MIM alone the frequencies and the tank bench stay within 0.5 MHz, so it is
+kept on its own merit. The 2.7 um fingers save another 27 % of the core bench and move the band
+up (below), and are kept because every step row still holds.
+
+The steps of all 256 codes over five mismatch samples (sweep bench, extracted core) are:
+
+| Corner | step_min before (MHz) | step_min after (MHz) | step_max before (MHz) | step_max after (MHz) |
+|---|---|---|---|---|
+| tt | 3.64 to 3.71 | 3.83 to 3.85 | 12.35 to 12.37 | 13.42 to 13.51 |
+| slow | 3.71 to 3.78 (schematic) | 3.96 to 3.99 | 13.06 (worst, sign-off run of a65b7f1) | 14.19 to 14.30 |
+| fast | 3.40 (worst, sign-off run of a65b7f1) | 3.58 to 3.60 | 11.12 to 11.24 (schematic) | 11.65 to 11.81 |
+
+The largest step grows by about 9 % at every corner because the top of the band moves up by about
+2.3 % and the bank lines carry 90 fF less. It stays 0.70 MHz under the 15 MHz limit at slow, which
+is the margin that is left there.
+

@@ -3,7 +3,7 @@
 The tank core is drawn by `layout/core.tcl`, a Magic script on the kit's device generators, and
 `make layout` turns it into `build/layout/core.gds` in a few seconds. The drawn core is
 449.7 um by 189.5 um (85,214 um²). It matches `cells/core.spice` with its three bank cells
-exactly: LVS in `signoff/core.toml` reports 670 devices and 33 ports matched, and the kit's
+exactly: LVS in `signoff/core.toml` reports 634 devices and 33 ports matched, and the kit's
 KLayout deck finds no violation (density and antenna rules are not run on a block).
 
 ![Core layout](../img/core_layout.png)
@@ -21,8 +21,8 @@ Above the array, on one horizontal axis, are the coupling MIMs at the two ends, 
 and the cross-coupled pair in the middle. The top source sits above the pair and the centre tap
 MIM above it. The P and N sides mirror each other about the vertical centre line, with three
 exceptions. The BP strap runs above the array and the BN strap below it, the pair's P and N
-buses sit on neighbouring tracks, and inside a unit the BN line lies 6.3 um to the right of the
-BP line. The extraction shows the result (P 63.3 fF and N 63.5 fF, BP 353 fF and BN 333 fF).
+buses sit on neighbouring tracks, and inside a unit the BN line lies 4.5 um to the right of the
+BP line. The extraction shows the result (P 62.5 fF and N 62.7 fF, BP 280 fF and BN 261 fF).
 
 | Part | Drawn as |
 |---|---|
@@ -35,12 +35,20 @@ BP line. The extraction shows the result (P 63.3 fF and N 63.5 fF, BP 353 fF and
 
 ## Bank cell
 
-The three bank cells come from one procedure, with 4, 2 or 1 varactor fingers. Devices sit in
-one row with their own guard rings. The source and drain strips go up on Metal4 to local
-tracks on Metal3 above the row (K1, K2, K, VDD, VSS) and the gate contacts go down to tracks
-below it (K, C, RF, RP). The varactor strips and both decoupling devices are strapped on Metal3
-through their centre. The gap between the PMOS and NMOS halves holds the column line and three
-tie slots.
+The three bank cells come from one procedure. The unit has two varactor fingers of 2.7 um a
+side, the half cell one of 2.7 um and the quarter cell one of 1.35 um. Devices sit in one row
+with their own guard rings. The source and drain strips go up on Metal4 to local tracks on
+Metal3 above the row (K1, K2, K, VDD, VSS) and the gate contacts go down to tracks below it (C,
+RF, RP). The varactor strips are strapped on Metal3 through their centre. The gap between the
+PMOS and NMOS halves holds the column line and three tie slots.
+
+The control node's decoupling is a 10 um by 6 um cap_cmim (91 fF) to the right of the decoder,
+centred between the last decoder device and the next cell's BP line, so its Metal5 bottom plate
+stays 30 um from the cell's own BN line and 5.6 um from the next cell's BP line. The bottom plate
+is on VSS, tied to the VSS rail by two Via4 tabs at its top edge. The top plate is on K through a
+TopMetal1 strap to a stack that rises from the K track beside the plate. The cell keeps the
+52.4 um pitch of the earlier cell with MOS decoupling, so the tank floorplan above the array did
+not move.
 
 | Track | y (um) | Net |
 |---|---|---|
@@ -48,7 +56,6 @@ tie slots.
 | above | 3.4 | VDD rail |
 | above | 2.8 | K |
 | above | 2.2 | K1, K2 |
-| below | -2.2 | K (decoupling gates) |
 | below | -2.8 | C |
 | below | -3.4 | RF |
 | below | -4.0 | RP |
@@ -81,13 +88,17 @@ on each bank line.
 
 | Net | Wiring (fF) |
 |---|---|
-| P, N | 63.3, 63.5 |
-| BP, BN | 353, 333 |
+| P, N | 62.5, 62.7 |
+| BP, BN | 280, 261 |
 | CT | 47.5 |
-| whole core | 5,312 |
+| whole core | 4,502 |
 
-About 195 fF of the BP figure lies between BP and the units' K nodes (3 fF a unit), mostly in the
-varactors' own contacts and gate poly.
+About 127 fF of the BP figure lies between BP and the cells' K nodes (1.9 fF a unit), mostly in
+the varactors' own contacts and gate poly. With four 1.35 um fingers a side it was 197 fF, and
+the bank lines carried 353 fF (BP) and 333 fF (BN). The decoupling MIMs' bottom plates add
+1.6 fF between BP and VSS and 0.6 fF between BN and VSS (the MIMs drawn over cells that still
+had four fingers a side), and the TopMetal1 plates of neighbouring rows couple their K nodes by
+0.6 fF.
 
 ## Sign-off
 
@@ -98,15 +109,22 @@ and a 1 ps maximum step. It measures 30 cycles from 5 ns on.
 
 | Corner | VG (V) | VB (V) | f code 255 (GHz) | Swing (V) |
 |---|---|---|---|---|
-| tt | 0.436 | 0.175 | 6.055 | 0.85 |
-| slow | 0.239 | 0.034 | 6.029 | 0.81 |
-| fast | 0.608 | 0.335 | 5.979 | 0.93 |
+| tt | 0.436 | 0.175 | 6.615 | 0.93 |
+| slow | 0.239 | 0.034 | 6.608 | 0.92 |
+| fast | 0.608 | 0.335 | 6.463 | 0.99 |
+
+These figures come from `signoff run signoff/core.toml -j 1` on the present bank cells. The same
+bench at tt on the cells with MOS decoupling and four 1.35 um fingers read 6.471 GHz and 0.92 V
+(`signoff sim signoff/core.toml tank --corner tt`), and 6.471 GHz again with the decoupling
+MIM alone. The rise with the 2.7 um fingers comes from the lower wiring capacitance of the bank
+lines (see Extracted wiring).
 
 The specification's coverage limit is 5.85 GHz. The tank starts from 0.3 V a side held across
 the bank through the operating point, because the kit's MIM model has an inner node and `uic`
 starts every MIM at 0 V. It reaches the regulated swing within 3 ns. Layout build, DRC, LVS,
-extraction and the fault take 45 s together, and each tank run about 5 minutes of one CPU. The
-whole run took 16.6 minutes of wall time (16.5 CPU minutes) on a loaded machine.
+extraction and the fault take about 2.5 minutes together on a loaded machine (DRC alone took
+124 s), and each tank run about 2 minutes of one CPU. The whole run took 5.9 minutes of wall time
+(5.9 CPU minutes) with `-j 1`.
 
 ## Failures met
 

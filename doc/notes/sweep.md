@@ -194,7 +194,9 @@ step_max from 20.32 to 22.24 MHz (from code 47 to 48).
 On the extracted core units 10 and 11 become interchangeable, so the match names neither K net
 and the first extracted fault run stopped on a missing net. `control_nets` in `meas/sweep.py`
 now finds such nets as the drain, source and bulk of varactor fingers gated by BP and gives them
-to the unnamed cells of the same finger count. `signoff sim signoff/anavarlc.toml sweep --corner
+to the unnamed cells of the same total gate width (5.4, 2.7 and 1.35 um a side for the unit, the
+half and the quarter cell). It first counted fingers, which stopped telling the half cell from the
+quarter cell once both were drawn with one finger a side. `signoff sim signoff/anavarlc.toml sweep --corner
 tt --samples 0` on a copy with the patch applied then gave step_min -12.85 MHz and step_max
 21.75 MHz.
 

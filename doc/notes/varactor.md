@@ -1,8 +1,8 @@
 # Varactor unit cell, orientation, VB and frequency plan
 
 The bank is AC-coupled to the tank through one 8 pF kit MIM per side and biased at VB through
-500 ohm feeds. Each unit cell holds one PMOS varactor of 4 fingers (1.35 um by 0.5 um) on each side,
-its AOI21 decoder and about 90 fF of MOS decoupling on the shared control node. We kept
+500 ohm feeds. Each unit cell holds one PMOS varactor of 2 fingers (2.7 um by 0.5 um) on each side,
+its AOI21 decoder and a 91 fF MIM from the shared control node to VSS. We kept
 orientation (a): the gates are on the bank nodes BP and BN, and source, drain and n-well form the
 control node. With the control node at VDD the channel is inverted (high capacitance), and with it
 at 0 the device is depleted (low capacitance). A 1 on the cell's lines drives the control node
@@ -12,8 +12,8 @@ to 0, so a higher code gives a higher frequency.
 
 `benches/cv_unit.sp` drives one cell's BP and BN differentially with a 5.5 GHz sine around VB
 through 1 ohm, and takes the capacitance and the loss of one side from the fundamental of the
-current over 20 cycles. The control node is held through 3 kohm (the decoder) with the same MOS
-decoupling as the cell. Both orientations are simulated in one run, at VB of 0 to 0.3 V for (a)
+current over 20 cycles. The control node is held through 3 kohm (the decoder) with the same
+decoupling MIM as the cell, and the bench also reports the control node's peak-to-peak ripple. Both orientations are simulated in one run, at VB of 0 to 0.3 V for (a)
 and 0.8 to 1.0 V for (b), at 0.35 V peak per side (the bank's share of the regulated 0.8 V
 differential swing) and at 1.5 times that.
 
@@ -54,6 +54,18 @@ Loss of one side for orientation (a), high and low state, in uS:
 
 The model has no well-to-substrate junction, so the figures for (b) leave out the well's
 capacitance to the substrate, which would lower its ratio further.
+
+The tables above come from the earlier cell, with four 1.35 um fingers a side and a pair of MOS
+decoupling devices (6 um by 1 um, 4 fingers each) on the control node. The present cell was
+compared with it on the same bench at tt, 1.2 V and 27 C (`signoff sim signoff/anavarlc.toml
+cv_unit --corner tt`, schematic). With the 2.7 um fingers each side reads 0.42 to 0.43 fF more in
+the high state and 0.31 to 0.34 fF more in the low state, so the swing between them grows by
+about 0.1 fF, and the loss rises by 2.6 % (high) and 2 to 6 % (low). The MIM in place of the MOS
+pair leaves the capacitance within 0.005 fF and the loss within 3 %, and it holds the control
+node's ripple at twice the drive frequency within 3 % of what the MOS pair gave: 0.2 mV in the
+high state and 2.4 mV in the low state at VB = 0 and the regulated swing, and at most 24.0 mV in
+any case (23.4 mV with the MOS pair, both at VB = 0.8 V in orientation (b) at 1.5 times the swing).
+With both changes the largest ripple is 23.6 mV.
 
 ## Choice
 
