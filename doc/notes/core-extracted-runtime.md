@@ -73,6 +73,8 @@ pair's in every case (the varactor note has the figures).
 Two fingers of 2.7 um in place of four of 1.35 um halve the varactors' finger count. The unit
 and the half cell keep the same finger, and the quarter keeps its one finger of 1.35 um. In the
 model each side reads 0.42 fF more in the high state and 0.31 to 0.34 fF more in the low state.
+The half and quarter cells keep their share of the unit's swing in the sweep's cells pass at tt
+(sample 1): 0.499 and 0.248 of the unit's, against 0.498 and 0.249 before.
 In the extraction the varactors' contacts and gate poly give less capacitance between the bank
 lines and K (127 fF on BP against 197 fF), so the bank lines carry less fixed capacitance and
 the frequencies and the top steps rise.
@@ -115,15 +117,18 @@ With the decoupling MIM alone the frequencies and the tank bench stay within 0.5
 kept on its own merit. The 2.7 um fingers save another 27 % of the core bench and move the band
 up (below), and are kept because every step row still holds.
 
-The steps of all 256 codes over five mismatch samples (sweep bench, extracted core) are:
+The steps of all 256 codes over five mismatch samples (`signoff sim signoff/anavarlc.toml sweep
+--corner C -j 1`, extracted core, before and after) are:
 
-| Corner | step_min before (MHz) | step_min after (MHz) | step_max before (MHz) | step_max after (MHz) |
-|---|---|---|---|---|
-| tt | 3.64 to 3.71 | 3.83 to 3.85 | 12.35 to 12.37 | 13.42 to 13.51 |
-| slow | 3.71 to 3.78 (schematic) | 3.96 to 3.99 | 13.06 (worst, sign-off run of a65b7f1) | 14.19 to 14.30 |
-| fast | 3.40 (worst, sign-off run of a65b7f1) | 3.58 to 3.60 | 11.12 to 11.24 (schematic) | 11.65 to 11.81 |
+| Corner | step_min before (MHz) | step_min after (MHz) | step_max before (MHz) | step_max after (MHz) | f0 / f255 before (GHz) | f0 / f255 after (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 3.64 to 3.71 | 3.83 to 3.85 | 12.35 to 12.37 | 13.42 to 13.51 | 4.764 / 6.469 | 4.805 / 6.622 |
+| slow | 3.77 to 3.84 | 3.96 to 3.99 | 13.03 to 13.06 | 14.19 to 14.30 | 4.727 / 6.507 | 4.770 / 6.667 |
+| fast | 3.40 to 3.47 | 3.58 to 3.60 | 10.76 to 10.84 | 11.65 to 11.81 | 4.807 / 6.350 | 4.847 / 6.491 |
 
-The largest step grows by about 9 % at every corner because the top of the band moves up by about
-2.3 % and the bank lines carry 90 fF less. It stays 0.70 MHz under the 15 MHz limit at slow, which
-is the margin that is left there.
+The frequencies here are the sweep's tank equation, not the core bench. The largest step grows
+by about 9 % at every corner because the top of the band moves up by about 2.3 % and the bank
+lines carry 90 fF less (137 against 227 fF in the sweep's fit at tt). It stays 0.70 MHz under
+the 15 MHz limit at slow, which is the margin that is left there. The sweep itself took 268, 291
+and 241 CPU-seconds at tt, slow and fast, against 475, 662 and 523 before.
 

@@ -65,7 +65,9 @@ pair leaves the capacitance within 0.005 fF and the loss within 3 %, and it hold
 node's ripple at twice the drive frequency within 3 % of what the MOS pair gave: 0.2 mV in the
 high state and 2.4 mV in the low state at VB = 0 and the regulated swing, and at most 24.0 mV in
 any case (23.4 mV with the MOS pair, both at VB = 0.8 V in orientation (b) at 1.5 times the swing).
-With both changes the largest ripple is 23.6 mV.
+With both changes the largest ripple is 23.6 mV. The waveform of K in a copy of that run holds
+no fundamental and no drift over the 20 measured cycles, only twice and four times the drive
+frequency (11.9 and 0.9 mV amplitude in the worst case).
 
 ## Choice
 
