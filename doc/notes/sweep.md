@@ -198,7 +198,8 @@ to the unnamed cells of the same total gate width (5.4, 2.7 and 1.35 um a side f
 half and the quarter cell). It first counted fingers, which stopped telling the half cell from the
 quarter cell once both were drawn with one finger a side. `signoff sim signoff/anavarlc.toml sweep --corner
 tt --samples 0` on a copy with the patch applied then gave step_min -12.85 MHz and step_max
-21.75 MHz.
+21.75 MHz. With the bank cells of two 2.7 um fingers and the decoupling MIM the same run gave
+-13.43 and 22.78 MHz.
 
 ## Problems met
 
