@@ -276,6 +276,12 @@ def test_control_nets_do_not_count_fingers():
     assert nets["xhalf"] == "xcore.well_64"
 
 
+def test_control_nets_tell_half_from_quarter():
+    core = flat_core(("xhalf", "xquarter")).replace("well_65", "well_0")
+    nets = sweep.control_nets(core, sweep.CELLS)
+    assert nets["xhalf"] == "xcore.well_64" and nets["xquarter"] == "xcore.well_0"
+
+
 def test_control_nets_missing_fail():
     with pytest.raises(sweep.SweepError):
         sweep.control_nets(flat_core(("xu10",)).replace("well_10", "xu9_k"), sweep.CELLS)

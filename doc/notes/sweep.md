@@ -197,9 +197,11 @@ step_max from 20.32 to 22.24 MHz (from code 47 to 48).
 On the extracted core units 10 and 11 become interchangeable, so the match names neither K net
 and the first extracted fault run stopped on a missing net. `control_nets` in `meas/sweep.py`
 now finds such nets as the wells of varactors gated by BP and gives each to an unnamed cell of the
-same row line (DH, DQ, or no line for the dummy), never by the number of fingers.
+same row line (DH, DQ, or no line for the dummy), never by the number of fingers, which stopped
+telling the half cell from the quarter cell once both were drawn with one finger a side.
 `signoff sim signoff/anavarlc.toml sweep --corner tt --samples 0` on a copy with the patch applied
-gave step_min -12.85 MHz and step_max 21.75 MHz.
+gave step_min -12.85 MHz and step_max 21.75 MHz, and -13.43 and 22.78 MHz with the bank cells of
+two 2.7 um fingers and the decoupling MIM.
 
 The fault now fails the row `bank_states` of a short DC bench in place of step_min, so its check
 no longer reruns the sweep's 15 samples (see the note on bank states).
