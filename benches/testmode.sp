@@ -7,8 +7,8 @@ testmode: whole macro in test mode with the counter in d_cosim, 4-cycle window
 .param tref=20n tref_first=2n
 .param tstart=1n
 * START is taken on the first REFCLK edge, the window opens on the third and DONE rises on the
-* ninth (two to synchronise, four of window, two to DONE)
-.param tdone={tref_first + 8*tref}
+* eighth (two to synchronise, four of window, one to DONE)
+.param tdone={tref_first + 7*tref}
 .param tstop={tdone + 1.5n}
 
 * supply, 1 ns ramp through 0.5 ohm, metered at the macro

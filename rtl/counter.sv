@@ -1,8 +1,8 @@
 // Test-mode frequency counter: counts DIVCLK edges over a window of 4 x 2^WSEL REFCLK cycles.
 // A rising START (synchronised and edge-detected in the REFCLK domain) opens the window, which
 // reaches the DIVCLK counter through a two-flop synchroniser, so both window edges take the same
-// path. The counter is held cleared asynchronously from the REFCLK side whenever no window is in
-// progress, and DONE rises exactly two REFCLK cycles after the window closes, when COUNT is latched.
+// path. DONE rises one REFCLK cycle after the window closes, on the edge that latches COUNT, and
+// the count is cleared asynchronously from the next edge until a START opens the next window.
 // The latched count is shifted out MSB first on SDO, one bit per falling SCK edge.
 
 `timescale 1ns / 1ps
@@ -19,10 +19,10 @@ module counter (
     output wire [13:0] COUNT
 );
 
-    localparam logic [1:0] IDLE    = 2'd0;
-    localparam logic [1:0] WINDOW  = 2'd1;
-    localparam logic [1:0] CLOSING = 2'd2;
-    localparam logic [1:0] READY   = 2'd3;
+    localparam logic [1:0] IDLE   = 2'd0;
+    localparam logic [1:0] WINDOW = 2'd1;
+    localparam logic [1:0] LATCH  = 2'd2;
+    localparam logic [1:0] CLEAR  = 2'd3;
 
     // START and SCK synchronisers
     logic [1:0] start_sync;
@@ -53,7 +53,7 @@ module counter (
     logic        window;
     logic        clear;
     logic        done;
-    logic        closing_wait;
+    logic        start_pending;
     logic [13:0] count_latched;
     logic [13:0] shift;
 
@@ -61,10 +61,12 @@ module counter (
     wire  [10:0] window_cycles = 11'd4 << wsel_limited;
     logic [13:0] count;
 
-    // The clear is set by reset and on the edge that latches COUNT (the count flops reset well
-    // after that edge), and released on the edge that opens the window. Its release can't race
-    // the count because the synchroniser flops are cleared with it, so the enable reaches the
-    // counter two DIVCLK edges later.
+    // The count must be still one REFCLK cycle after the window closes: its last edge comes at
+    // most two DIVCLK cycles after the window falls (7.3 ns at 275 MHz). The clear is set one
+    // cycle after the latch, so its reset of the count never meets the latch's hold window. A
+    // START seen in that cycle waits for the clear and opens the window on the next edge.
+    // Releasing the clear on the opening edge is safe because the synchroniser is cleared with
+    // the count, so the enable reaches the counter two DIVCLK edges later.
     always_ff @(posedge REFCLK or negedge RST_N) begin
         if (!RST_N) begin
             state         <= IDLE;
@@ -72,38 +74,43 @@ module counter (
             window        <= 1'b0;
             clear         <= 1'b1;
             done          <= 1'b0;
-            closing_wait  <= 1'b0;
+            start_pending <= 1'b0;
             count_latched <= 14'd0;
             shift         <= 14'd0;
         end else begin
             case (state)
-                IDLE, READY: begin
-                    if (start_rise) begin
-                        timer     <= 10'(window_cycles - 11'd1);
-                        window    <= 1'b1;
-                        clear     <= 1'b0;
-                        done      <= 1'b0;
-                        state     <= WINDOW;
+                IDLE: begin
+                    if (start_rise || start_pending) begin
+                        timer         <= 10'(window_cycles - 11'd1);
+                        window        <= 1'b1;
+                        clear         <= 1'b0;
+                        done          <= 1'b0;
+                        start_pending <= 1'b0;
+                        state         <= WINDOW;
                     end
                 end
 
                 WINDOW: begin
                     if (timer == 10'd0) begin
-                        window       <= 1'b0;
-                        closing_wait <= 1'b0;
-                        state        <= CLOSING;
+                        window <= 1'b0;
+                        state  <= LATCH;
                     end else begin
                         timer <= timer - 10'd1;
                     end
                 end
 
-                CLOSING: begin
-                    closing_wait <= 1'b1;
-                    if (closing_wait) begin
-                        count_latched <= count;
-                        clear         <= 1'b1;
-                        done          <= 1'b1;
-                        state         <= READY;
+                LATCH: begin
+                    count_latched <= count;
+                    done          <= 1'b1;
+                    state         <= CLEAR;
+                end
+
+                CLEAR: begin
+                    clear <= 1'b1;
+                    state <= IDLE;
+                    if (start_rise) begin
+                        done          <= 1'b0;
+                        start_pending <= 1'b1;
                     end
                 end
 
@@ -111,7 +118,7 @@ module counter (
             endcase
 
             // Shift-out
-            if (state == CLOSING && closing_wait)
+            if (state == LATCH)
                 shift <= count;
             else if (sck_fall)
                 shift <= {shift[12:0], 1'b0};

@@ -6,6 +6,8 @@ module counter_tb;
 
     localparam real REF_PERIOD = 20.0;
     localparam real SCK_PERIOD = 16 * REF_PERIOD;
+    localparam real SLOWEST_PERIOD = 16.0 / 4.4;
+    localparam integer PHASES = 16;
 
     logic        refclk = 1'b0;
     logic        rst_n = 1'b1;
@@ -27,7 +29,8 @@ module counter_tb;
 
     always #(REF_PERIOD / 2) refclk = ~refclk;
 
-    // Behavioural oscillator after the divide-by-16; a period of 0 stops it
+    // Behavioural oscillator after the divide-by-16; a period of 0 stops it, and a new period
+    // starts it with a rising edge half a period later
     real divclk_period = 0.0;
 
     initial begin
@@ -36,7 +39,7 @@ module counter_tb;
                 #(divclk_period / 2) divclk = ~divclk;
             end else begin
                 divclk = 1'b0;
-                #1;
+                wait (divclk_period > 0.0);
             end
         end
     end
@@ -45,9 +48,12 @@ module counter_tb;
     real window_rise = 0.0;
     real window_fall = 0.0;
     real done_rise = 0.0;
+    real count_moved = 0.0;
+    real latch_quiet = 0.0;
     always @(posedge dut.window) window_rise = $realtime;
     always @(negedge dut.window) window_fall = $realtime;
     always @(posedge done) done_rise = $realtime;
+    always @(dut.count) count_moved = $realtime;
 
     task automatic fail(input string what);
         failures = failures + 1;
@@ -101,8 +107,17 @@ module counter_tb;
         window_ns = window_fall - window_rise;
         if (window_ns < cycles * REF_PERIOD - 0.01 || window_ns > cycles * REF_PERIOD + 0.01)
             fail($sformatf("%s: window %0.2f ns, expected %0d cycles", name, window_ns, cycles));
-        if (done_rise - window_fall < 2 * REF_PERIOD - 0.01 || done_rise - window_fall > 2 * REF_PERIOD + 0.01)
+        if (done_rise - window_fall < REF_PERIOD - 0.01 || done_rise - window_fall > REF_PERIOD + 0.01)
             fail($sformatf("%s: DONE %0.2f ns after the window closed", name, done_rise - window_fall));
+
+        // The count's last edge is at most two DIVCLK cycles after the window closes, and the
+        // latch takes the settled count
+        latch_quiet = done_rise - count_moved;
+        if (period > 0.0 && count_moved > window_fall + 2 * period + 0.01)
+            fail($sformatf("%s: count moved %0.2f ns after the window closed", name, count_moved - window_fall));
+        #(0.001);
+        if (count !== dut.count)
+            fail($sformatf("%s: latched %0d, count settled at %0d", name, count, dut.count));
 
         expected = (period > 0.0) ? cycles * REF_PERIOD / period : 0.0;
         if (expected > 16383.0) expected = 16383.0;
@@ -112,6 +127,32 @@ module counter_tb;
             fail($sformatf("%s: count %0d, expected %0.2f", name, count, expected));
         end
         $display("%s: WSEL %0d, window %0.1f ns, count %0d, expected %0.2f", name, select, window_ns, count, expected);
+    endtask
+
+    // START raised start_from_close ns after the window closes; DONE must stay high for
+    // done_cycles and the next window must open open_cycles after DONE
+    task automatic start_after_done(input real start_from_close, input integer done_cycles,
+                                    input integer open_cycles, input string name);
+        real first_done;
+        divclk_period = 16.0 / 5.0;
+        wsel = 4'd0;
+        pulse_start(3.1);
+        #(window_rise + 4 * REF_PERIOD + start_from_close - $realtime);
+        start = 1'b1;
+        @(posedge done);
+        first_done = $realtime;
+        @(negedge done);
+        if ($realtime - first_done < done_cycles * REF_PERIOD - 0.01 || $realtime - first_done > done_cycles * REF_PERIOD + 0.01)
+            fail($sformatf("%s: DONE high for %0.2f ns", name, $realtime - first_done));
+        wait (dut.window === 1'b1);
+        #(0.001);
+        if (window_rise - first_done < open_cycles * REF_PERIOD - 0.01 || window_rise - first_done > open_cycles * REF_PERIOD + 0.01)
+            fail($sformatf("%s: window opened %0.2f ns after DONE", name, window_rise - first_done));
+        @(posedge done);
+        start = 1'b0;
+        if ($itor(count) < 80.0 / 3.2 - 1.0 || $itor(count) > 80.0 / 3.2 + 1.0)
+            fail($sformatf("%s: count %0d, expected 25.00", name, count));
+        $display("%s: count %0d, expected 25.00", name, count);
     endtask
 
     // Shift-out at SCK = REFCLK/16, sampled on rising SCK as the tester does
@@ -142,6 +183,15 @@ module counter_tb;
             fail($sformatf("%s: COUNT moved during shift-out", name));
     endtask
 
+    // A hang is a failure: the whole sequence takes about 230 us
+    initial begin
+        #(400000.0);
+        fail("time-out");
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
     initial begin
         // Reset test
         #(5);
@@ -160,6 +210,24 @@ module counter_tb;
         shift_out("first shift-out");
         measure(4'd3, 16.0 / 4.7, "4.7 GHz, WSEL 3");
         shift_out("second shift-out");
+
+        // Slowest DIVCLK at every phase against REFCLK: the count must be still at the latch
+        begin : slowest
+            real quiet;
+            quiet = REF_PERIOD;
+            for (int phase = 0; phase < PHASES; phase++) begin
+                divclk_period = 0.0;
+                @(posedge refclk);
+                #(phase * SLOWEST_PERIOD / PHASES + 0.1);
+                for (int select = 0; select < 2; select++) begin
+                    measure(select[3:0], SLOWEST_PERIOD, $sformatf("275 MHz, phase %0d/%0d", phase, PHASES));
+                    if (latch_quiet < quiet) quiet = latch_quiet;
+                end
+            end
+            if (quiet < REF_PERIOD - 2 * SLOWEST_PERIOD - 0.01)
+                fail($sformatf("275 MHz: count still %0.2f ns before the latch", quiet));
+            $display("275 MHz: count still for at least %0.2f ns before the latch", quiet);
+        end
 
         // Dead oscillator after a non-zero count
         measure(4'd0, 0.0, "dead DIVCLK");
@@ -181,26 +249,10 @@ module counter_tb;
             join
         end
 
-        // START taken on the first cycle after DONE starts from a cleared count
-        begin : start_after_done
-            real first_done;
-            divclk_period = 16.0 / 5.0;
-            wsel = 4'd0;
-            pulse_start(3.1);
-            @(negedge dut.window);
-            #(5);
-            start = 1'b1;
-            @(posedge done);
-            first_done = $realtime;
-            @(negedge done);
-            if ($realtime - first_done > REF_PERIOD + 0.01)
-                fail("START after DONE: not taken on the first cycle after DONE");
-            @(posedge done);
-            start = 1'b0;
-            if ($itor(count) < 80.0 / 3.2 - 1.0 || $itor(count) > 80.0 / 3.2 + 1.0)
-                fail($sformatf("START after DONE: count %0d, expected 25.00", count));
-            $display("START after DONE: count %0d, expected 25.00", count);
-        end
+        // A START seen on the first cycle after DONE waits one cycle for the clear, and a later one
+        // opens its window at once. Both start from a cleared count.
+        start_after_done(-5.0, 1, 2, "START on the first cycle after DONE");
+        start_after_done(5.0, 2, 2, "START on the second cycle after DONE");
 
         // Every WSEL, 9 to 15 acting as 8
         for (int select = 0; select < 16; select++)

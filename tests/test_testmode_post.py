@@ -10,7 +10,7 @@ TREF = 20e-9
 F_TANK = 5.5e9
 
 
-def synthetic(count=28, t_done=162.02e-9, t_divclk=10e-9, t_start=1e-9, i_vdd=5e-3, v_ibias=0.8):
+def synthetic(count=28, t_done=142.02e-9, t_divclk=10e-9, t_start=1e-9, i_vdd=5e-3, v_ibias=0.8):
     t = np.arange(0.0, t_done + 1.5e-9, 2e-12)
     phase = 2 * math.pi * F_TANK * t
     ref_phase = ((t - 2e-9) / TREF) % 1.0
@@ -45,7 +45,7 @@ def test_known_count():
     assert figures["count_err"] == pytest.approx(0.5, abs=0.01)
     assert figures["p_mw"] == pytest.approx(6.04, rel=1e-3)
     assert figures["t_open_ns"] == pytest.approx(41.0, abs=0.01)
-    assert figures["t_done_ns"] == pytest.approx(161.02, abs=0.01)
+    assert figures["t_done_ns"] == pytest.approx(141.02, abs=0.01)
 
 
 def test_short_count_is_negative():
@@ -66,10 +66,12 @@ def test_missing_done_fails():
 
 
 
-def test_window_out_of_sequence_fails():
-    # DONE one REFCLK cycle late: the window would open on the fourth edge after START
+@pytest.mark.parametrize("t_done", [122.02e-9, 162.02e-9])
+def test_window_out_of_sequence_fails(t_done):
+    # DONE a REFCLK cycle early or late: the window would open on the second or fourth edge
+    # after START
     with pytest.raises(waveform.WaveformError):
-        testmode_post.measure(synthetic(t_done=182.02e-9), SETTINGS)
+        testmode_post.measure(synthetic(t_done=t_done), SETTINGS)
 
 
 def test_undefined_count_bit_fails():
