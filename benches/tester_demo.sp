@@ -9,9 +9,9 @@ tester_demo: van der Pol model of the tank, divided by 16, counted by the counte
 .param tref=20n tref_first=2n tstart=1n
 .param cycles={4*2**min(wsel, 8)}
 * START is taken on the first REFCLK edge, the window opens on the third and DONE rises
-* cycles + 2 edges after that
+* cycles + 1 edges after that
 .param topen={tref_first + 2*tref}
-.param tdone={topen + (cycles + 2)*tref}
+.param tdone={topen + (cycles + 1)*tref}
 .param tsck={tdone + 100n} tsck_period={16*tref}
 .param tstop={sck_on > 0 ? tsck + 13.5*tsck_period + 20n : tdone + 5n}
 

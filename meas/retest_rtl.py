@@ -15,7 +15,7 @@ BUILD = ROOT / "build" / "retest"
 WSEL = 8
 CODES = ("low", "high")
 
-READING = re.compile(r"reading code=(low|high) index=(\d+) wait=(\d+) count=(\d+)")
+READING = re.compile(r"reading code=(low|high) index=(\d+) wait=(\d+) start=(\d+) count=(\d+)")
 END = re.compile(r"cycles=(\d+)")
 
 
@@ -70,7 +70,8 @@ class Retest:
 
 def parse(log, waits):
     """Counts of both codes from the testbench log. Every line must be a reading, in order and with
-    the wait it was given, except the last, which gives the REFCLK cycles of the run."""
+    the wait it was given, except the last, which gives the REFCLK cycles of the run. Within a
+    code each START must come tester.RETEST_READING_CYCLES plus its wait after the one before."""
     lines = log.splitlines()
     if not lines:
         raise RetestError("testbench log is empty")
@@ -83,11 +84,15 @@ def parse(log, waits):
             raise RetestError(f"testbench log line {number}: cannot parse {line[:60]!r}")
         if number > len(expected):
             raise RetestError(f"testbench log has more than {len(expected)} readings")
-        code, index, wait, count = match[1], int(match[2]), int(match[3]), int(match[4])
+        code, index, wait, start, count = match[1], int(match[2]), int(match[3]), int(match[4]), int(match[5])
         if (code, index) != expected[number - 1]:
             raise RetestError(f"testbench log line {number}: reading {code} {index} out of order")
         if wait != waits[index]:
             raise RetestError(f"testbench log line {number}: wait {wait}, expected {waits[index]}")
+        if index > 0 and start - previous_start != wait + tester.RETEST_READING_CYCLES:
+            raise RetestError(f"testbench log line {number}: START {start - previous_start} cycles after the "
+                              f"one before, expected {wait + tester.RETEST_READING_CYCLES}")
+        previous_start = start
         counts[code].append(count)
     end = END.fullmatch(last)
     if not end:

@@ -11,6 +11,9 @@ COUNT_FULL = (1 << COUNT_BITS) - 1
 WSEL_PINS = 4
 WSEL_LONGEST = 8
 
+# DONE rises on the REFCLK edge after the window closes (rtl/counter.sv)
+DONE_AFTER_CLOSE_CYCLES = 1
+
 CODES = range(256)
 F_LOW_HZ = 5.15e9
 F_HIGH_HZ = 5.85e9
@@ -30,7 +33,7 @@ RETEST_SPACINGS = (3, 3, 3, 5, 3, 3, 4, 3, 3, 3, 5, 4)
 RETEST_READINGS = len(RETEST_SPACINGS) + 1
 
 # START to START at WSEL 8, less the wait (rtl/retest_tb.sv)
-RETEST_READING_CYCLES = 1029
+RETEST_READING_CYCLES = 1028
 
 
 class TesterError(ValueError):

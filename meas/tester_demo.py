@@ -146,7 +146,7 @@ def measure(folder, wsel, sdo):
     done_edge = np.nonzero((ref_edges <= t_done) & (ref_edges > t_done - 0.25 * tref))[0]
     if len(done_edge) != 1:
         raise DemoError(f"DONE at {t_done * 1e9:.3f} ns follows no REFCLK edge")
-    close_index = done_edge[0] - 2
+    close_index = done_edge[0] - tester.DONE_AFTER_CLOSE_CYCLES
     open_index = close_index - cycles
     start_rises = rising(digital["dstart"])
     first = np.nonzero(ref_edges > start_rises[0])[0] if len(start_rises) else []

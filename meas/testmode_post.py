@@ -6,12 +6,11 @@ import sys
 
 import numpy as np
 
-from meas import waveform
+from meas import tester, waveform
 
 BITS = 14
 DIVIDE = 16
 DIVCLK_LEAD_CYCLES = 3
-DONE_AFTER_CLOSE_CYCLES = 1
 STEADY = 0.05
 
 
@@ -40,7 +39,7 @@ def measure(data, settings):
     done_edge = np.nonzero((ref_edges <= t_done) & (ref_edges > t_done - 0.25 * tref))[0]
     if len(done_edge) != 1:
         raise waveform.WaveformError(f"DONE at {t_done * 1e9:.3f} ns follows no REFCLK edge")
-    close_index = done_edge[0] - DONE_AFTER_CLOSE_CYCLES
+    close_index = done_edge[0] - tester.DONE_AFTER_CLOSE_CYCLES
     open_index = close_index - cycles
     if open_index < 0:
         raise waveform.WaveformError("DONE came before a whole window of REFCLK edges")

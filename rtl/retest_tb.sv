@@ -114,9 +114,11 @@ module retest_tb;
     // One reading: wait, START for three cycles, COUNT once DONE is high
     task automatic reading(input string code, input integer index);
         integer waited;
+        integer start_cycle;
         repeat (waits[index]) @(posedge refclk);
         @(negedge refclk);
         start = 1'b1;
+        start_cycle = cycles;
         repeat (START_HIGH_CYCLES) @(negedge refclk);
         start = 1'b0;
 
@@ -131,7 +133,7 @@ module retest_tb;
             if (waited > done_cycles)
                 $fatal(1, "retest_tb: no DONE within %0d REFCLK cycles of START", done_cycles);
         end
-        $display("reading code=%s index=%0d wait=%0d count=%0d", code, index, waits[index], count);
+        $display("reading code=%s index=%0d wait=%0d start=%0d count=%0d", code, index, waits[index], start_cycle, count);
     endtask
 
     task automatic retest_code(input string code, input real freq);

@@ -10,10 +10,13 @@ WAITS = [0, 507, 1019]
 
 
 def log_of(low, high, waits=WAITS, end="cycles=9999"):
-    lines = [f"reading code=low index={index} wait={wait} count={count}"
-             for index, (wait, count) in enumerate(zip(waits, low))]
-    lines += [f"reading code=high index={index} wait={wait} count={count}"
-              for index, (wait, count) in enumerate(zip(waits, high))]
+    lines = []
+    for code, first, counts in (("low", 60, low), ("high", 4000, high)):
+        start = first
+        for index, (wait, count) in enumerate(zip(waits, counts)):
+            if index > 0:
+                start += wait + tester.RETEST_READING_CYCLES
+            lines.append(f"reading code={code} index={index} wait={wait} start={start} count={count}")
     return "\n".join(lines + ([end] if end else [])) + "\n"
 
 
@@ -29,6 +32,9 @@ def test_parse_known_log():
     log_of([6099, 6099, 6100], [6103, 6104, 6104]) + "cycles=9999\n",
     log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("count=6100", "count=61x0"),
     log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("wait=507", "wait=508"),
+    log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("start=4000", "start=3999"),
+    log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace(f"start={60 + 507 + tester.RETEST_READING_CYCLES}",
+                                                         f"start={61 + 507 + tester.RETEST_READING_CYCLES}"),
     log_of([6099, 6099, 6100], [6103, 6104, 6104]).replace("code=low index=2", "code=high index=2"),
     "VCD info: dumpfile open\n" + log_of([6099, 6099, 6100], [6103, 6104, 6104]),
 ])

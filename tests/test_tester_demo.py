@@ -37,15 +37,15 @@ def clock(first, period, stop, high):
 
 def run_folder(folder, count=COUNT, sdo=True, done=True):
     """Files of a WSEL 0 run at F_TANK with the counter's timing: START at 1 ns, REFCLK edges at
-    2 + 20k ns, the window on the third and seventh edge, DONE on the ninth."""
+    2 + 20k ns, the window on the third and seventh edge, DONE on the eighth."""
     t_stop = 164e-9
     t = np.arange(0.0, t_stop, 2e-12)
     lines = ["time v(p,n)"] + [f"{a:.8e} {b:.8e}" for a, b in zip(t, 0.8 * np.sin(2 * np.pi * F_TANK * t))]
     (folder / "tester_demo.dat").write_text("\n".join(lines) + "\n")
     (folder / "tester_demo_settings.txt").write_text(
-        "tref = 2E-08\ntstart = 1E-09\ntopen = 4.2E-08\ntdone = 1.62E-07\n")
+        "tref = 2E-08\ntstart = 1E-09\ntopen = 4.2E-08\ntdone = 1.42E-07\n")
 
-    t_done = 2e-9 + 8 * TREF + 20e-12
+    t_done = 2e-9 + 7 * TREF + 20e-12
     signals = {
         "drefclk": clock(2e-9 + 10e-12, TREF, 6e-6, TREF / 2),
         "dstart": [(0.0, "0"), (1e-9, "1")],
