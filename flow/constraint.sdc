@@ -18,8 +18,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Crossings between REFCLK and DIVCLK. The window enters the DIVCLK domain through the two-flop
 # synchroniser enable_sync. The count clear is asserted asynchronously from REFCLK, and its
 # release is safe at any DIVCLK edge because it also clears enable_sync, so every count flop
-# holds D = Q = 0 there. COUNT is latched on REFCLK two cycles after the window closes, when
-# the DIVCLK-side count has been held for at least one REFCLK cycle.
+# holds D = Q = 0 there. COUNT is latched on REFCLK one cycle after the window closes, when
+# the count has settled for DIVCLK above 109 MHz (doc/notes/counter-sequence.md), and the clear
+# is set one cycle after that.
 set_clock_groups -asynchronous -group {REFCLK} -group {DIVCLK}
 
 # Ports

@@ -112,8 +112,10 @@ With TEST_EN at 1 two CML master-slave dividers, a CML-to-CMOS converter and two
 the tank by 16 and drive DIVCLK. A rising START is synchronised to REFCLK and opens a window of
 4 x 2^WSEL reference cycles three REFCLK edges later. The window reaches the DIVCLK counter
 through a two-flop synchroniser, so both window edges see the same delay and the count equals
-f x window / 16 within one count. DONE rises two REFCLK cycles after the window closes, whether
-DIVCLK runs or not, and COUNT is latched then. A dead oscillator therefore reads 0. SDO shows the
+f x window / 16 within one count. DONE rises one REFCLK cycle after the window closes, whether
+DIVCLK runs or not, and COUNT is latched then. The count has settled by then for DIVCLK above
+109 MHz, and a dead oscillator reads 0. A START seen on the first REFCLK edge after DONE opens
+its window one edge later than usual, while the count is cleared. SDO shows the
 MSB when DONE rises and moves to the next bit within three REFCLK cycles of each falling SCK
 edge, so the tester samples on the rising edge. The frequency is 16 x COUNT / window, and one
 count is 0.78125 MHz at WSEL 8.
@@ -122,7 +124,8 @@ count is 0.78125 MHz at WSEL 8.
 |---|---|
 | START to window open | 3 REFCLK edges |
 | Window | 4 x 2^WSEL REFCLK cycles (80 ns to 20.48 us) |
-| Window close to DONE | 2 REFCLK cycles |
+| Window close to DONE | 1 REFCLK cycle |
+| DIVCLK for a settled count at DONE | above 109 MHz, or stopped |
 | SCK | at most REFCLK/16, SDO sampled on the rising edge |
 
 Switching TEST_EN moves the tank frequency by at most 1.44 MHz (core bench, fast corner, code

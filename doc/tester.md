@@ -45,14 +45,23 @@ is within that of the same code in normal operation.
      less. The counter adds two more REFCLK cycles before its window opens.
    - Raise START for at least two REFCLK cycles and drop it before DONE. START is synchronised to
      REFCLK, the window opens on the third REFCLK edge after START rises and lasts
-     4 x 2^WSEL cycles, and DONE rises two cycles after the window closes. At WSEL 8 DONE comes
-     at most 1029 REFCLK cycles (20.58 us) after START. A new START also clears DONE.
+     4 x 2^WSEL cycles, and DONE rises one cycle after the window closes. At WSEL 8 DONE comes
+     at most 1028 REFCLK cycles (20.56 us) after START. A new START also clears DONE. A START
+     seen on the first REFCLK edge after DONE opens its window one cycle later than usual,
+     because the counter clears its count on that edge.
    - Read COUNT[13:0] once DONE is high, or shift the count out on SDO (below). D[7:0] must
      not change between START and DONE.
 5. Check the 256 readings as described under Pass limits.
 
 DONE rises on time even when DIVCLK is dead, so a part that does not oscillate reads 0 and never
 hangs the tester. COUNT holds its value until the next DONE.
+
+COUNT is latched on the edge that raises DONE, one REFCLK cycle after the window closes, so the
+count must have settled by then. Its last edge comes at most two DIVCLK periods after the window
+closes, and at the slow library the routed counter adds 1.78 ns of clock-to-Q, setup, insertion
+and uncertainty to that (0.781 + 2 T + 0.999 <= 20.074 ns). The latch is therefore safe for
+DIVCLK above 109 MHz (T <= 9.147 ns), and DIVCLK is at least 275 MHz (4.4 GHz / 16) in a working
+part. The arithmetic is in the design note on the counter sequence.
 
 ## Reading SDO
 
@@ -83,11 +92,11 @@ two readings, so it can be off by two counts.
 
 | WSEL | Window | One count | COUNT at 5.5 GHz | Guarded step limits | START to DONE | 256 codes, COUNT |
 |---|---|---|---|---|---|---|
-| 0 | 0.08 us | 200 MHz | 27.5 | none | 0.18 us | 0.07 ms |
-| 4 | 1.28 us | 12.5 MHz | 440 | none | 1.38 us | 0.38 ms |
-| 6 | 5.12 us | 3.125 MHz | 1760 | 8.25 to 8.75 MHz | 5.22 us | 1.36 ms |
-| 7 | 10.24 us | 1.5625 MHz | 3520 | 5.125 to 11.875 MHz | 10.34 us | 2.67 ms |
-| 8 | 20.48 us | 0.78125 MHz | 7040 | 3.5625 to 13.4375 MHz | 20.58 us | 5.29 ms |
+| 0 | 0.08 us | 200 MHz | 27.5 | none | 0.16 us | 0.07 ms |
+| 4 | 1.28 us | 12.5 MHz | 440 | none | 1.36 us | 0.37 ms |
+| 6 | 5.12 us | 3.125 MHz | 1760 | 8.25 to 8.75 MHz | 5.20 us | 1.36 ms |
+| 7 | 10.24 us | 1.5625 MHz | 3520 | 5.125 to 11.875 MHz | 10.32 us | 2.67 ms |
+| 8 | 20.48 us | 0.78125 MHz | 7040 | 3.5625 to 13.4375 MHz | 20.56 us | 5.29 ms |
 
 The sweep time includes the 100 ns wait after each code step. Only WSEL 7 and 8 leave a usable
 band for the steps once the quantisation is guarded, and the design's steps (3.40 to 13.06 MHz,
@@ -131,8 +140,8 @@ show some marginal steps in a single sweep.
 We therefore retest each marginal step. Both of its codes are read 13 times at WSEL 8. The first
 START of a code follows its 100 ns at once, and each later START comes 3, 3, 3, 5, 3, 3, 4, 3,
 3, 3, 5 and 4 half windows after the one before, a half window being 512 REFCLK cycles.
-`tester.retest_waits()` gives the wait before each START, which is that spacing less the 1029
-REFCLK cycles a reading takes from its START (0, then 507, 1019 or 1531 cycles).
+`tester.retest_waits()` gives the wait before each START, which is that spacing less the 1028
+REFCLK cycles a reading takes from its START (0, then 508, 1020 or 1532 cycles).
 `tester.retest_step` judges the step between the two means with a guard of half a count a code,
 or one count a step. The step limits then become 2.78 to 14.22 MHz at WSEL 8. A step that is
 still marginal after the retest fails the part.
@@ -151,7 +160,7 @@ f alone. The tester must therefore time START from REFCLK.
 A code within 1.5625 MHz of 4.8, 5.6 or 6.4 GHz (16 x REFCLK times 6, 7 or 8), where DIVCLK
 slips fewer than two cycles a window against REFCLK, keeps the full guard of one count in the
 retest. The tests in `tests/test_tester.py` feed the retest with ideal counts from
-`tester.ideal_retest_counts` (the DIVCLK phase at each START from the waits and the 1029 cycles
+`tester.ideal_retest_counts` (the DIVCLK phase at each START from the waits and the 1028 cycles
 of each reading) at 4.765, 4.8 and 5.3 GHz, 40 trials a case. Steps of 3.40 and 13.06 MHz always
 passed, steps of 1.9 and 15.2 MHz never did, and every step read within 0.4 MHz of its size.
 
@@ -233,34 +242,36 @@ The retest has also been run on the counter RTL. `rtl/retest_tb.sv` holds `rtl/c
 Icarus with an ideal 50 MHz REFCLK and a behavioural DIVCLK at f/16 of each code, and goes
 through the sequence above. It releases RST_N on a falling REFCLK edge after TEST_EN has risen,
 waits 1 us, and for each code waits 100 ns and takes the 13 readings, each after its wait, with
-START high for three REFCLK cycles. A START therefore comes 1029 REFCLK cycles plus its wait
-after the one before, as in the ideal counts. DIVCLK's first edge comes half a period after
+START high for three REFCLK cycles. A START therefore comes 1028 REFCLK cycles plus its wait
+after the one before, as in the ideal counts, and `meas/retest_rtl.py` fails the run when the
+testbench's START cycles say otherwise. DIVCLK's first edge comes half a period after
 TEST_EN rises, and in one case every DIVCLK period has a Gaussian spread of 1 ps rms (seed 3).
 `meas/retest_rtl.py` builds and runs the testbench in `build/retest` and judges the 26 counts
 with `tester.retest_step`. The figures below were printed by
-`python3 -m pytest -q -s tests/test_retest_rtl.py` at commit 30e6818 (Icarus 13.0), which took
-6.4 s of CPU. The mean error is the mean less f x window / 16.
+`python3 -m pytest -q -s tests/test_retest_rtl.py -k retest_on_counter` at commit e771ee5
+(Icarus 13.0), which took 6.5 s of CPU. The mean error is the mean less f x window / 16.
 
 | Case | Codes (GHz) | Step (MHz) | Means | Mean error (counts) | Step read (MHz) | Step limits (MHz) | Verdict |
 |---|---|---|---|---|---|---|---|
 | Smallest step at the bottom | 4.765000, 4.768400 | 3.40 | 6099.2308, 6103.4615 | +0.0308, -0.0905 | 3.3053 | 2.78 to 14.22 | pass |
-| Largest step at the bottom, 1 ps jitter | 4.765000, 4.768840 | 3.84 | 6099.3077, 6104.1538 | +0.1077, +0.0386 | 3.7861 | 2.78 to 14.22 | pass |
-| Largest step at the top | 6.455940, 6.469000 | 13.06 | 8263.6154, 8280.3846 | +0.0122, +0.0646 | 13.1010 | 2.78 to 14.22 | pass |
-| Step too small | 4.765000, 4.766900 | 1.90 | 6099.2308, 6101.9231 | +0.0308, +0.2911 | 2.1034 | 2.78 to 14.22 | marginal |
-| Step too large | 6.453800, 6.469000 | 15.20 | 8260.9231, 8280.3846 | +0.0591, +0.0646 | 15.2043 | 2.78 to 14.22 | fail |
+| Largest step at the bottom, 1 ps jitter | 4.765000, 4.768840 | 3.84 | 6099.3077, 6104.0000 | +0.1077, -0.1152 | 3.6659 | 2.78 to 14.22 | pass |
+| Largest step at the top | 6.455940, 6.469000 | 13.06 | 8263.6154, 8280.2308 | +0.0122, -0.0892 | 12.9808 | 2.78 to 14.22 | pass |
+| Step too small | 4.765000, 4.766900 | 1.90 | 6099.2308, 6101.7692 | +0.0308, +0.1372 | 1.9832 | 2.78 to 14.22 | fail |
+| Step too large | 6.453800, 6.469000 | 15.20 | 8260.9231, 8280.4615 | +0.0591, +0.1415 | 15.2644 | 2.78 to 14.22 | fail |
 | Near lock | 4.799500, 4.802900 | 3.40 | 6143.3077, 6147.5385 | -0.0523, -0.1735 | 3.3053 | 3.17 to 13.83 | pass |
 
-The good steps passed and the bad ones failed the part, the 1.9 MHz step as marginal. Every one
-of the 156 readings was within one count of f x window / 16, and the largest mean error was
-0.29 count, at 4.7669 GHz, where f x window / 16 is 6101.63 and 12 of the 13 readings fell on
-6102. The top step, which read 0.47 count small with the earlier waits, read 0.05 count large. In
-the near-lock case the full guard raised the lower step limit to 3.17 MHz, and the 3.40 MHz step
-read 3.3053 MHz, so it passed by 0.13 MHz, where it had passed by 0.002 MHz before.
+The good steps passed and the bad ones failed the part. Every one of the 156 readings was within
+one count of f x window / 16, and the largest mean error was 0.17 count, in the near-lock case at
+4.8029 GHz. The readings of each second code start one REFCLK cycle sooner than at commit 30e6818,
+because DONE now comes one cycle after the window instead of two, so DIVCLK's phase at those STARTs
+moved and the second code's means changed (the 1.9 MHz step, marginal before at 2.1034 MHz, now
+reads 1.9832 MHz and fails outright). In the near-lock case the full guard raised the lower step
+limit to 3.17 MHz, and the 3.40 MHz step read 3.3053 MHz, so it passed by 0.13 MHz.
 
 The analog divider and the tank are still left out of the retest, and so are REFCLK noise and a
 tester whose START is not tied to a REFCLK edge (the testbench raises it on a falling edge).
 
-A retest takes 0.45 ms a code (100 ns, then 22533 REFCLK cycles for the 13 readings), so 0.90 ms
+A retest takes 0.45 ms a code (100 ns, then 22532 REFCLK cycles for the 13 readings), so 0.90 ms
 a step.
 
 ## Test time
@@ -304,7 +315,8 @@ codes 64 and 192. Its loss and pair conductances are not fitted, they only give 
 to 0.87 V. `make tester-demo PARAMS=FILE` runs it with a `model_params.json` instead.
 
 Every figure below comes from the model, in the run of `make tester-demo` at commit 0db63a4
-(ngspice 45, 2 ps maximum step, gear), folder `build/tester_demo`.
+(ngspice 45, 2 ps maximum step, gear), folder `build/tester_demo`. The same command at commit e771ee5, with
+DONE one REFCLK cycle after the window, gave the same figures to every printed digit.
 
 | Code | COUNT | Model (GHz) | Read (GHz) | Read less model (MHz) | Count error |
 |---|---|---|---|---|---|

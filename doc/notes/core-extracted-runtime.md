@@ -49,3 +49,26 @@ Runs: `ngspice` on copies of the core bench deck of the ff/wcs crossing run (fir
 MIMs at 11 um) cut to 6 ns, once with Sparse 1.3, once with KLU and once with KLU on the merged
 core; the sweep's `core.sp` of the slow run with the same MIMs, once with Magic's core and once
 with the merged core; and its `decoders.sp`, once with Sparse 1.3 and once with KLU.
+
+## DONE one REFCLK cycle after the window (kept)
+
+The counter now raises DONE and latches COUNT on the REFCLK edge after the window closes instead
+of the second one, so the testmode bench stops at 143.5 ns instead of 163.5 ns (counter sequence
+note). The run is otherwise the same: same window, same DIVCLK edges, and the count and power
+agree to every printed digit. Each run below is `signoff sim signoff/anavarlc.toml testmode
+--corner tt --at code=128` on the whole macro with the extracted core, timed with `/usr/bin/time
+-v` (user plus system time, ngspice included).
+
+| Run | Counter | Time points | CPU | Wall | count_err | p_mw | DONE after the ramp |
+|---|---|---|---|---|---|---|---|
+| /work/runs/base-testmode | DONE two cycles after the window (commit 166842c) | 32840 | 876.9 s | 14:38 | -0.70536 | 8.3992 | 161.05 ns |
+| /work/runs/counter-testmode-tt | DONE one cycle after (commit b6cec98) | 28828 | 845.4 s | 14:05 | -0.70536 | 8.3992 | 141.05 ns |
+| /work/runs/counter-paired-main | DONE two cycles after (commit 166842c) | 32840 | 1022.4 s | 17:01 | -0.70536 | 8.3992 | 161.05 ns |
+| /work/runs/counter-paired-counter | DONE one cycle after (commit e771ee5) | 28828 | 914.2 s | 15:14 | -0.70536 | 8.3992 | 141.05 ns |
+
+The first pair ran at different times under different loads from other jobs on the machine, and
+saved only 3.6 %. We therefore ran the second pair side by side, started together, so that both
+saw the same load. It saved 108 s of 1022 s (10.6 %), close to the 12.2 % fewer time points, and
+that is the figure we take. Over the nine testmode runs of the sign-off that is about 16
+CPU-minutes. The absolute times of the two pairs differ by 15 %, which is the machine's load and
+not the deck.

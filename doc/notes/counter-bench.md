@@ -9,15 +9,17 @@ period the testbench sets, or stops). `python3 -m meas.counter_bench` builds it 
 | reset | every output bit known (not x or z) during and after RST_N, and DONE, COUNT and SDO at 0 |
 | count | two windows at 5.5 and 4.7 GHz (divided by 16), count within 1 of f x window / 16 |
 | window | exactly 4 x 2^min(WSEL, 8) REFCLK cycles, for every WSEL from 0 to 15 |
-| DONE | exactly 2 REFCLK cycles after the window closes |
+| DONE | exactly 1 REFCLK cycle after the window closes |
+| latch at 275 MHz | DIVCLK started at 16 phases against REFCLK, WSEL 0 and 1: the count's last change at most two DIVCLK periods after the window closes, and COUNT equal to the settled count |
 | dead DIVCLK | DONE rises on time and COUNT reads 0 after a non-zero count |
 | START in a window | ignored, window and count unchanged |
-| START after DONE | a START taken on the first cycle after DONE counts from zero |
+| START after DONE | a START seen on the first cycle after DONE opens its window one cycle later, one seen on the second opens it at once, and both count from zero |
 | saturation | 1 GHz for 1024 cycles reads 16383 |
 | shift-out | SCK = REFCLK/16, SDO holds the MSB at DONE, each bit within 3 REFCLK cycles of the falling SCK, word sampled on rising SCK equals COUNT |
 | reset in a window | RST_N clears DONE, COUNT, SDO and the DIVCLK-side count |
+| hang | the testbench fails itself after 400 us of simulated time (a whole pass takes about 230 us) |
 
-The planted fault of a window one reference cycle long fails the window check (42 failures when the timer is loaded with the full cycle count).
+The planted fault of a window one reference cycle long fails the window check (72 failures with the sequence of DONE one cycle after the window).
 
 ## Clock resolution
 

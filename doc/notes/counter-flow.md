@@ -36,7 +36,7 @@ not on timing:
 |---|---|
 | window to enable_sync | two-flop synchroniser in the DIVCLK domain |
 | clear to count and enable_sync (asynchronous clear) | asserted asynchronously. Its release can fall on any DIVCLK edge, because enable_sync is cleared with it and every count flop holds D = Q = 0 there |
-| count to count_latched and shift | held bus. It is latched two REFCLK cycles after the window closes, when the count has been still for at least one REFCLK cycle (DIVCLK above about 100 MHz, or stopped) |
+| count to count_latched and shift | held bus. It is latched one REFCLK cycle after the window closes, when the count has settled for DIVCLK above 109 MHz or stopped (counter sequence note). The clear is set on the next edge, so its reset of the count can't meet the latch's hold window |
 
 ## Flow settings
 

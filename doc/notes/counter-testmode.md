@@ -19,7 +19,8 @@ The post is `meas/testmode_post.py`.
 | START | rises at the ramp's end, WSEL = 0 (4 cycles), SCK held low |
 
 The counter's sequence puts the window on the REFCLK edges at 41 and 121 ns after the ramp and
-DONE at 161 ns. The run stops 1.5 ns later.
+DONE at 141 ns. The run stops 1.5 ns later. The runs in the table below still had DONE two cycles
+after the window, at 161 ns.
 
 ## Post
 
