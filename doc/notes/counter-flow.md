@@ -76,6 +76,11 @@ of the 2.24 ns allowed). The worst hold paths at the fast library are state[0] o
 | standard-cell area | 6145 um2 (5601 um2 after synthesis) |
 | die | 161.5 x 161.5 um, core 15747 um2 at 39 % utilisation, 2707 fill cells |
 
+With DONE one cycle after the window and the clear one cycle after the latch (commit b6cec98),
+`python3 flow/run.py` gave a setup slack of 0.2547 ns and a hold slack of 0.3857 ns at the slow
+library, 1.3378 ns and 0.1343 ns at the fast one, no routing violation, and 364 cells in
+6040.1 um2 (log /work/runs/counter-flow.log, 212 s of CPU while other jobs shared the machine).
+
 The flow's power report gives 0.82 mW at the slow library and 1.24 mW at the fast one. That is
 an estimate with OpenSTA's default activity and DIVCLK at 455 MHz, not the test-mode activity.
 
