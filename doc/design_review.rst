@@ -352,9 +352,10 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - The patch ties unit 10 to the wrong column line in both ``cells/core.spice`` and the
        layout script, and the fault rebuilds the layout. Units 10 and 11 are then
        interchangeable and the extraction names neither K net, so the sweep finds unnamed
-       control nets by their varactor fingers. The patched copy reads step_min -12.85 MHz at
-       tt.
-     - Planted fault ``core_column_line`` (fails ``step_min``).
+       control nets by the row line that gates their decoder. The patched copy reads step_min
+       -12.85 MHz at tt. The fault now fails its own short DC bench of the decoders, where unit
+       10 reads VDD at code 47 at every corner.
+     - Planted fault ``core_column_line`` (fails ``bank_states``).
    * - L4
      - A tank-line via left out of the layout must not pass.
      - Fault not caught
