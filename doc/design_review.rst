@@ -353,7 +353,7 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
        layout script, and the fault rebuilds the layout. Units 10 and 11 are then
        interchangeable and the extraction names neither K net, so the sweep finds unnamed
        control nets by the row line that gates their decoder. The patched copy reads step_min
-       -12.85 MHz at tt. The fault now fails its own short DC bench of the decoders, where unit
+       -13.43 MHz at tt on the bank cells of two 2.7 um fingers. The fault now fails its own short DC bench of the decoders, where unit
        10 reads VDD at code 47 at every corner.
      - Planted fault ``core_column_line`` (fails ``bank_states``).
    * - L4
@@ -402,3 +402,32 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - ``tests/test_tester.py`` on ideal counts and ``tests/test_retest_rtl.py`` on the counter
        RTL with a behavioural DIVCLK; not run with the analog divider and tank (listed in
        ``signoff/pending``).
+
+Review of the sign-off time
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y11
+     - ``.ci/run`` took 82 and 91 minutes on clean clones and 468 CPU-minutes, against CI's hard
+       limit of 120. Fifteen long transients of the extracted core (1504 transistors, 528 of
+       them decoupling fingers and 518 varactor fingers) were about 375 CPU-minutes, and the
+       column-line fault reran the sweep's 15 samples.
+     - Blocks every later addition
+     - Decoupling as a 91 fF MIM over each bank cell and the varactors as 2.7 um fingers (718
+       transistors; core bench at tt 1006 to 628 CPU-s), DONE one REFCLK cycle after the window
+       with the clear one cycle after the latch (testmode 1022 to 914 CPU-s), the column-line
+       fault on the ``bank_states`` DC bench (faults 1104 to 18 s), the sweep's decoder pass
+       without the varactor and decoupling devices (40 to 47 s down to 13 to 15 s a sample),
+       and both configurations run side by side. The clean-clone run of 192411d took 39
+       minutes and 302 CPU-minutes. The top step at slow rose to 14.30 MHz (0.70 MHz under
+       the limit), because the bank lines carry 90 fF less.
+     - CI wall time and CPU-minutes; ``budget:ci`` in ``signoff/pending``;
+       ``doc/notes/core-extracted-runtime.md``.

@@ -215,10 +215,11 @@ def free_deck(levels, settle, output, preset=None):
     """
     start, _, (fine, stop) = free_timing(settle)
     corners = int(round(FINE_LENGTH / FINE_CORNER)) + 1
-    # KLU stops this run at 40 fs with "timestep too small" on the core of MIM-decoupled cells,
-    # started from its operating point, where Sparse runs it through
+    # Sparse, because KLU stops this run at 40 fs ("timestep too small") on the core with
+    # MIM-decoupled cells when it starts from its operating point
     lines = ["* model: free-running core, amplitude loop closed, code held", *sweep.deck_header(),
-             ".option sparse", "", "Vdd vdd 0 {vdd}", "Vtest test_en 0 0", *level_sources(levels), "",
+             ".option sparse", "", "Vdd vdd 0 {vdd}", "Vtest test_en 0 0",
+             *level_sources(levels), "",
              "Xcoil p n ct coil",
              # the top source's current, through the core's supply pin
              "Vtop vdd vddcore 0",

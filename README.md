@@ -25,8 +25,10 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit a65b7f1
-(`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
+The figures below come from the sign-off run inside the clean-clone CI run of commit 192411d
+(`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners), except the
+model rows, which stopped in that run and come from `signoff sim signoff/anavarlc.toml model
+--corner tt` on commit 2268700, where the model's free run moved to the Sparse solver. The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
 rows hold the whole macro with the extracted core, and the test-path rows are on the schematic.
@@ -36,32 +38,32 @@ the run that gave it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| coverage_low, frequency at code 0 | at most 5.15 GHz | 4.850 GHz | fast, first_code 0 (extracted) | met |
-| coverage_high, frequency at code 255 | at least 5.85 GHz | 6.236 GHz | fast, first_code 0 (extracted) | met |
-| step_min, smallest step, 5 samples | at least 2 MHz | 3.40 MHz | fast, sample 4 (extracted bank wiring) | met |
-| step_max, largest step, 5 samples | at most 15 MHz | 13.06 MHz | slow, sample 5 (extracted bank wiring) | met |
+| coverage_low, frequency at code 0 | at most 5.15 GHz | 4.892 GHz | fast, first_code 0 (extracted) | met |
+| coverage_high, frequency at code 255 | at least 5.85 GHz | 6.364 GHz | fast, first_code 0 (extracted) | met |
+| step_min, smallest step, 5 samples | at least 2 MHz | 3.58 MHz | fast, sample 1 (extracted bank wiring) | met |
+| step_max, largest step, 5 samples | at most 15 MHz | 14.30 MHz | slow, sample 4 (extracted bank wiring) | met |
 | startup, to 600 mV differential | at most 30 ns | 3.14 ns | slow, first_code 255 (extracted) | met |
-| bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 255 (extracted) | met |
-| amp_loop_stability, settling after a step | at most 30 ns | 18.0 ns | slow, first_code 255 (extracted) | met |
-| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -117.0 dBc/Hz | tt (model) | met |
+| bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 0 (extracted) | met |
+| amp_loop_stability, settling after a step | at most 30 ns | 17.5 ns | slow, first_code 255 (extracted) | met |
+| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.9 dBc/Hz | tt (model) | met |
 | model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.29 % | tt, code 128 (model against extracted) | met |
-| test_count, count error at codes 0 and 255 | within 1 count | -0.48 | tt, code 255 (extracted core) | met |
-| main_tt and main, count error at code 128 | within 1 count | -0.71 | tt, code 128 (extracted core) | met |
-| power, test mode at typical | at most 15 mW | 9.29 mW | tt, code 0 (extracted core) | met |
+| test_count, count error at codes 0 and 255 | within 1 count | -0.45 | fast, code 255 (extracted core) | met |
+| main_tt and main, count error at code 128 | within 1 count | -0.06 | tt, code 128 (extracted core) | met |
+| power, test mode at typical | at most 15 mW | 9.21 mW | tt, code 0 (extracted core) | met |
 | counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
-| flow_setup_slow, flow_hold_slow | slack at least 0 | 0.215 ns, 0.381 ns | slow library, 5 % derate (routed) | met |
-| flow_setup_fast, flow_hold_fast | slack at least 0 | 1.316 ns, 0.131 ns | fast library, 5 % derate (routed) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 | 0.255 ns, 0.386 ns | slow library, 5 % derate (routed) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 | 1.338 ns, 0.134 ns | fast library, 5 % derate (routed) | met |
 | flow_routed, routing violations | 0 | 0 | detailed route | met |
-| tuning_range (stretch) | at least 30 % | 27.9 % | tt (extracted) | missed, printed only |
-| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -117.0 dBc/Hz | tt (model) | met, printed only |
+| tuning_range (stretch) | at least 30 % | 29.2 % | tt (extracted) | missed, printed only |
+| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -116.9 dBc/Hz | tt (model) | met, printed only |
 
 The project adds rows of its own for what the design review asks the benches to show.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| stress, peak device voltage from power-up | at most 1.5 V | 1.626 V | tt, first_code 0 (extracted) | missed, open |
-| swing_code0, regulated swing at code 0 | 0.7 to 0.9 V | 0.699 V | slow, first_code 0 (extracted) | missed, open |
-| swing_code255, regulated swing at code 255 | 0.7 to 0.9 V | 0.943 V | fast, first_code 255 (extracted) | missed, open |
+| stress, peak device voltage from power-up | at most 1.5 V | 1.635 V | tt, first_code 0 (extracted) | missed, open |
+| swing_code0, regulated swing at code 0 | 0.7 to 0.9 V | 0.701 V | slow, first_code 0 (extracted) | met |
+| swing_code255, regulated swing at code 255 | 0.7 to 0.9 V | 0.946 V | fast, first_code 255 (extracted) | missed, open |
 | setpoint, amp_loop against a driven tank, 5 samples | 0.7 to 0.9 V | 0.722 V | slow, sample 2 (schematic) | met |
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
@@ -69,11 +71,13 @@ The project adds rows of its own for what the design review asks the benches to 
 | divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
+| bank_states, cells in the wrong state at 64 codes | 0 | 0 | every corner (extracted core, DC) | met |
 
 `signoff/core.toml` signs off the drawn core alone: DRC clean, LVS matched, and the tank with
 the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast), with SIGNOFF
 PASS. Its planted via fault is caught by LVS. The macro's three planted faults (gm_bias
-start-up, counter window, column line) are caught in the same CI run.
+start-up, counter window, column line) are caught in the same CI run, the column line by the
+`bank_states` row.
 
 Outside CI, `make loop-margin` measures the amplitude loop's phase margin (at least 73 degrees on
 the extracted core against the 60 that the architecture asks for), `make crossings` runs the

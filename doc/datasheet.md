@@ -57,6 +57,10 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their 
 Every figure comes from the sign-off run in the clean-clone CI run of commit a65b7f1
 (`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
 bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner).
+The bank cells were redrawn after that run (a decoupling MIM and 2.7 um varactor fingers), which
+moved the band up by about 2.3 %, and the counter raises DONE one REFCLK cycle sooner. The table
+below is not yet redone for them; the README's Results table holds the rows from the run of
+192411d.
 
 | Parameter | Slow | Typical | Fast | Limit | Unit | Source |
 |---|---|---|---|---|---|---|

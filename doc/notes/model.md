@@ -202,3 +202,8 @@ run. The configuration allows it 12 minutes.
   has `ac 1`, and .noise runs before any `save`.
 - Every code settling from its plain operating point for 14 to 16 ns put the bench over its 8
   minutes, which led to the start described above.
+- With the bank cells decoupled by a MIM, the free run at code 128 stopped at 40 fs with
+  "timestep too small" on the top source's branch, started from its operating point with KLU (CI
+  run of 192411d). The same deck ran through on Sparse, and so did the old core on KLU. The free
+  runs now use Sparse. `signoff sim signoff/anavarlc.toml model --corner tt` on 2268700 then gave
+  f_err 0.29 % (code 128) and -116.9 dBc/Hz in 215 CPU-seconds.
