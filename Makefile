@@ -46,7 +46,7 @@ layout-png: build/layout/core.gds
 	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/img/core_layout.png
 
 # Whole macro at typical and code 128: frequency, count and power
-main: setup cosim
+main: setup cosim layout
 	signoff sim signoff/anavarlc.toml testmode --corner tt --at code=128
 
 # Counter through the stock OpenROAD flow, timed at slow and fast (results in build/flow)

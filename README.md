@@ -94,9 +94,11 @@ design review and its coverage are in `doc/design_review.rst`.
 Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, the
 counter built for co-simulation):
 
-    make main     # whole macro at typical, code 128: frequency, count and power
+    make main     # whole macro at typical, code 128: frequency, count and power (about 15 min)
     make test     # tests of meas/, then signoff run on every configuration in signoff/
 
+`make main` draws and extracts the core first, simulates 143.5 ns of the whole macro on one CPU
+(14 to 15 minutes here), prints its figures and leaves the run in `build/signoff/anavarlc`.
 `make layout` draws the tank core with Magic from `layout/core.tcl` into `build/layout/core.gds`
 (a few seconds), and `make test` builds it first. `make layout-png` redraws the picture in
 `doc/img`. `make cv` runs the unit-cell C-V bench at typical, and `make converge` and `make
