@@ -426,8 +426,8 @@ Review of the sign-off time
        with the clear one cycle after the latch (testmode 1022 to 914 CPU-s), the column-line
        fault on the ``bank_states`` DC bench (faults 1104 to 18 s), the sweep's decoder pass
        without the varactor and decoupling devices (40 to 47 s down to 13 to 15 s a sample),
-       and both configurations run side by side. The clean-clone run of 192411d took 39
-       minutes and 302 CPU-minutes. The top step at slow rose to 14.30 MHz (0.70 MHz under
+       and both configurations run side by side. The clean-clone run of 2268700 took 43.6
+       minutes and 329 CPU-minutes, with a ``make main`` beside it. The top step at slow rose to 14.30 MHz (0.70 MHz under
        the limit), because the bank lines carry 90 fF less.
      - CI wall time and CPU-minutes; ``budget:ci`` in ``signoff/pending``;
        ``doc/notes/core-extracted-runtime.md``.

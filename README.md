@@ -25,10 +25,8 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit 192411d
-(`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners), except the
-model rows, which stopped in that run and come from `signoff sim signoff/anavarlc.toml model
---corner tt` on commit 2268700, where the model's free run moved to the Sparse solver. The core,
+The figures below come from the sign-off run inside the clean-clone CI run of commit 2268700
+(`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
 rows hold the whole macro with the extracted core, and the test-path rows are on the schematic.

@@ -60,7 +60,7 @@ bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a 
 The bank cells were redrawn after that run (a decoupling MIM and 2.7 um varactor fingers), which
 moved the band up by about 2.3 %, and the counter raises DONE one REFCLK cycle sooner. The table
 below is not yet redone for them; the README's Results table holds the rows from the run of
-192411d.
+2268700.
 
 | Parameter | Slow | Typical | Fast | Limit | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -202,3 +202,13 @@ saw the same load. It saved 108 s of 1022 s (10.6 %), close to the 12.2 % fewer 
 that is the figure we take. Over the nine testmode runs of the sign-off that is about 16
 CPU-minutes. The absolute times of the two pairs differ by 15 %, which is the machine's load and
 not the deck.
+
+## Sign-off run after the levers
+
+`.ci/run` on a clean clone of 2268700 with an empty HOME took 2616 s of wall time (43.6 minutes)
+and 19736 CPU-seconds (329 CPU-minutes), with one `make main` running beside it at nice 10. The
+two configurations ran side by side, and `signoff/core.toml` finished within its first five
+minutes. The six core runs took 15 to 18 minutes each and the nine testmode runs 12 to 14 (eight
+runs sharing the machine), the sweep's samples 53 to 88 CPU-seconds, the model bench 266
+CPU-seconds of ngspice, and the faults 21 s. The run of 192411d, whose model bench stopped at
+once, took 2353 s and 302 CPU-minutes.
