@@ -93,6 +93,9 @@ let fine = (1 - odd) * $&tfine1 + corner
 alter @Vfine1[pwl] = fine
 let fine = (1 - odd) * $&tfine2 + corner
 alter @Vfine2[pwl] = fine
+* Only what the post reads: the run would otherwise keep every node of the extracted core
+save v(outp) v(outn) v(vdd) i(Vsup) v(xdut.ct) v(xdut.vg) v(xdut.vb) v(xdut.xcore.bp)
++ v(xdut.xcore.bn) v(xdut.xgmb.rs) v(cm) i(Vza) i(Vzb) i(Vzc)
 tran 2p $&tstop 0 5p uic
 wrdata core_wave.txt v(outp) v(outn) v(vdd) i(Vsup) v(xdut.ct) v(xdut.vg) v(xdut.vb) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xgmb.rs)
 echo "tramp_ns = $&tramp"

@@ -92,7 +92,9 @@ XWc7 c7 0 cparasitic c=25f
 XWdh dh 0 cparasitic c=5f
 XWdq dq 0 cparasitic c=5f
 
-.tran 10p {tstop}
+* 10 ps written, 40 ps at most between the edges: the code edges are breakpoints and the
+* truncation-error control takes short steps through each transition
+.tran 10p {tstop} 0 40p
 
 .csparam tfirst = {tfirst}
 .csparam tcode = {tcode}

@@ -42,7 +42,9 @@ Xwire divclk 0 cparasitic c=20f
 XMload_p load divclk vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 XMload_n load divclk 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-.tran {1/(40*f_high)} {tstop} uic
+* 20 points a cycle at f_high at most (7 ps); 40 gave the same periods and deviations to 0.001
+* cycle at 1.6 times the CPU time (doc/notes/core-extracted-runtime.md)
+.tran {1/(20*f_high)} {tstop} uic
 
 * judged from where the input passes f_first to where it passes f_last
 .csparam t_enable = {ton}

@@ -212,3 +212,36 @@ minutes. The six core runs took 15 to 18 minutes each and the nine testmode runs
 runs sharing the machine), the sweep's samples 53 to 88 CPU-seconds, the model bench 266
 CPU-seconds of ngspice, and the faults 21 s. The run of 192411d, whose model bench stopped at
 once, took 2353 s and 302 CPU-minutes.
+
+## Second round: the short benches' time steps, and the core bench's memory
+
+The run of 2268700 spent its 19736 CPU-seconds mostly on the long transients of the whole macro
+with the extracted core: the nine testmode runs 766 to 895 s each (7567 s), the six core runs 979
+to 1205 s (6611 s), then the 30 runs of testpath_sweep 88 to 92 s (2751 s), the 15 sweep samples
+(1073 s) and the three encoder runs about 215 s each (658 s); the rest is under 2000 s in all.
+Each lever below was run before and after, side by side so that both saw the same load, with
+`/usr/bin/time -v` (user time of signoff, ngspice and the post).
+
+| Lever | Run | Before | After | Figures |
+|---|---|---|---|---|
+| testpath_sweep at 7 ps (1/(20 f_high)) instead of 3.5 ps | `signoff sim signoff/anavarlc.toml testpath_sweep --corner tt --at amp=A --samples 2 -j 2`, A = 0.25 and 0.55 | 184 and 189 CPU-s | 112 and 114 CPU-s | sweep_dev_cycles 0.0296 to 0.0305 before, 0.0298 to 0.0306 after; 65 periods and no wrong period in both; input 4.4013 to 6.9997 GHz in both |
+| encoder bench at 40 ps at most between edges instead of 10 ps | `signoff sim signoff/anavarlc.toml encoder --corner tt` | 221 CPU-s, 53720 points | 105 CPU-s, 19526 points | enc_errors 0 in both; enc_settle_ns 0.4191 before, 0.4131 after |
+| core bench saves only the vectors that its post reads | `signoff sim signoff/anavarlc.toml core --corner tt --at first_code=0` | 906 CPU-s, 1.14 GB resident | 898 CPU-s, 0.13 GB resident | every figure the same to its last printed digit |
+
+The encoder's settling figure is read by linear interpolation between time points. A third run
+at 20 ps at most read 0.4093 ns, so at any of these steps the figure carries about 10 ps from the
+time grid; the encoder_logic row, which samples each output at the end of its code, does not
+depend on it. The core bench's `save` keeps CPU time as it was but leaves 1 GB of memory per run
+to the other runs.
+
+Two core runs of the same deck took 626 CPU-s on a quiet machine (the table above, "Both") and
+898 to 906 s here, where up to ten runs shared the eight cores for the first minutes and two
+after. The CPU time of one run therefore moves by about 40 % with the machine's load, which is
+why each lever is compared only within a pair.
+
+Shortening the core bench, not kept. Its 50 ns before the step and 61 ns after it are waits for
+the amplitude loop. Read from the six core waveforms of the run of 2268700, a bench with the
+step at 36 ns and TEST_EN at 77 ns would put swing_code0 at slow at 0.693 V (0.701 V today,
+limit 0.7), and the frequency over 5 ns at slow, first code 255, still rises by 0.19 % from 21 to
+41 ns. The loop's slow tail sets the length, so the bench stays as it is until the loop is
+redesigned.
