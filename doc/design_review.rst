@@ -105,7 +105,8 @@ S2. Where the covering test is not built yet, the row says so and the item stand
      - Steps and model at risk
      - Each cell driven at the regulated swing, one fixed step and method, checked against whole
        transients at codes 0, 128 and 255.
-     - Sweep bench (not built yet); ``model_agreement``.
+     - ``sweep`` bench (``step_min`` and ``step_max``, 5 samples a corner) and
+       ``model_agreement``, in the CI run of 69d8fa6.
    * - R14
      - A step from code 0 to 255 raises the envelope by f255/f0 at once, so a bound on overshoot
        cannot be met by any loop.
@@ -377,7 +378,8 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - The model bench runs the free-running extracted core at codes 0, 128 and 255 first, then
        drives the same circuit at each code's own swing with VG held at the loop's level, and a
        replica of the pair and top source at 0.8 to 1.2 times that swing for g1 and g3.
-     - ``model_agreement`` (0.28 % worst, code 0) and ``phase_noise`` in the ``model`` bench.
+     - ``model_agreement`` (0.29 % worst, code 128) and ``phase_noise`` (-116.9 dBc/Hz) in the
+       ``model`` bench, CI run of 69d8fa6.
    * - M2
      - KLU is in the configuration's options, and ngspice gives no .noise with KLU. A .noise
        that follows transient ``save`` lines records nothing either.
@@ -392,7 +394,9 @@ own and reported W1 to W6. L1 to L5 came from drawing and extracting the core an
      - Run time, timing margin
      - Tracks at 0.48 um in x and 0.42 um in y, a FastRoute layer adjustment of 0.3, and a hold
        margin of 0.1 ns. ABC is given DIVCLK's 2.2 ns, since the platform took REFCLK's 20 ns.
-     - ``flow`` bench (``flow_*`` rows), ``doc/notes/counter-flow.md``.
+     - ``flow`` bench (``flow_*`` rows: setup and hold slack 0.255 and 0.386 ns at the slow
+       library, 1.338 and 0.134 ns at the fast one, no violation, CI run of 69d8fa6),
+       ``doc/notes/counter-flow.md``.
    * - T1
      - At WSEL 8 a count is 0.78125 MHz and a step read from two counts can be two counts off,
        so a single sweep cannot hold the design's 3.40 MHz smallest step to 2 MHz.
@@ -426,8 +430,10 @@ Review of the sign-off time
        with the clear one cycle after the latch (testmode 1022 to 914 CPU-s), the column-line
        fault on the ``bank_states`` DC bench (faults 1104 to 18 s), the sweep's decoder pass
        without the varactor and decoupling devices (40 to 47 s down to 13 to 15 s a sample),
-       and both configurations run side by side. The clean-clone run of 2268700 took 43.6
-       minutes and 329 CPU-minutes, with a ``make main`` beside it. The top step at slow rose to 14.30 MHz (0.70 MHz under
+       both configurations run side by side, and the chirped divider and encoder benches at the
+       time steps they resolve (7 ps and 40 ps). The clean-clone run of 69d8fa6 took 35.5
+       minutes and 274 CPU-minutes (2268700, before the last two: 43.6 and 329, with a
+       ``make main`` beside it). The top step at slow rose to 14.30 MHz (0.70 MHz under
        the limit), because the bank lines carry 90 fF less.
      - CI wall time and CPU-minutes; ``budget:ci`` in ``signoff/pending``;
        ``doc/notes/core-extracted-runtime.md``.

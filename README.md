@@ -25,7 +25,7 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit 2268700
+The figures below come from the sign-off run inside the clean-clone CI run of commit 69d8fa6
 (`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
@@ -66,7 +66,7 @@ The project adds rows of its own for what the design review asks the benches to 
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
 | divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
-| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.25 V, sample 1 (schematic) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.049 cycles | slow, 0.25 V, sample 1 (schematic) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 | bank_states, cells in the wrong state at 64 codes | 0 | 0 | every corner (extracted core, DC) | met |
@@ -106,7 +106,8 @@ Verilog-A model (not part of CI either). `make model` compiles the model with Op
 `make flow` runs the counter through the kit's stock OpenROAD flow (results in `build/flow`). CI runs `.ci/run`, which checks for the
 tools (ngspice, OpenVAF, Icarus Verilog, Magic, OpenROAD, Yosys, `signoff`, KLayout's Python
 module, the kit and the OpenROAD flow scripts at `$FLOW_HOME`), calls `make test` and prints
-`signoff/pending`.
+`signoff/pending`. On a clean clone with eight cores it took 35.5 minutes and 274 CPU-minutes
+for commit 69d8fa6.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 anavarlc is an 8-bit digitally controlled LC oscillator for the local oscillator of a 5 GHz radio,
 on IHP SG13G2 with sg13_lv devices only. The code D[7:0] sets the frequency from about 4.8 GHz
-(code 0) to about 6.3 GHz (code 255), so the band of 5.15 to 5.85 GHz is covered with margin at
+(code 0) to about 6.5 GHz (code 255), so the band of 5.15 to 5.85 GHz is covered with margin at
 every corner. The tank is a differential 1.0 nH coil with a Q of 10 and a tail-less cross-coupled
 NMOS pair, fed from a PMOS source at the coil's centre tap. An amplitude loop sets that source's
 current so that the differential swing stays near 0.8 V peak. In test mode the oscillator is
@@ -54,46 +54,48 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their 
 
 ## Electrical characteristics
 
-Every figure comes from the sign-off run in the clean-clone CI run of commit a65b7f1
+Every figure comes from the sign-off run in the clean-clone CI run of commit 69d8fa6
 (`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
-bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner).
-The bank cells were redrawn after that run (a decoupling MIM and 2.7 um varactor fingers), which
-moved the band up by about 2.3 %, and the counter raises DONE one REFCLK cycle sooner. The table
-below is not yet redone for them; the README's Results table holds the rows from the run of
-2268700.
+bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner). The
+core bench ran twice at each corner, from code 0 and from code 255; the swing columns give the
+lower of the two runs at slow and the higher at fast.
 
 | Parameter | Slow | Typical | Fast | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency at code 0 | 4.776 | 4.814 | 4.850 | at most 5.15 | GHz | extracted core |
-| Frequency at code 255 | 6.415 | 6.374 | 6.236 | at least 5.85 | GHz | extracted core |
-| Tuning range | | 27.9 | | 30 (stretch) | % | extracted core |
-| Largest step, 5 mismatch samples | 13.06 | 12.37 | 10.84 | at most 15 | MHz | sweep, extracted bank wiring |
-| Smallest step, 5 mismatch samples | 3.77 | 3.64 | 3.40 | at least 2 | MHz | sweep, extracted bank wiring |
-| Start-up to 600 mV differential, worst code | 3.14 | 1.70 | 1.37 | at most 30 | ns | extracted core |
-| gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.03 | at most 10 | ns | extracted core |
-| Amplitude settling after a 0 to 255 or 255 to 0 step | 18.0 | 12.0 | 7.1 | at most 30 | ns | extracted core |
-| Differential peak swing, code 0 / 255 | 0.699 / 0.742 | 0.817 / 0.862 | 0.896 / 0.943 | 0.7 to 0.9 (project) | V | extracted core |
-| Peak device voltage from power-up | 1.62 | 1.63 | 1.61 | at most 1.5 | V | extracted core |
-| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -117.0 | | at most -110 | dBc/Hz | model |
+| Frequency at code 0 | 4.820 | 4.857 | 4.892 | at most 5.15 | GHz | extracted core |
+| Frequency at code 255 | 6.566 | 6.517 | 6.364 | at least 5.85 | GHz | extracted core |
+| Tuning range | | 29.2 | | 30 (stretch) | % | extracted core |
+| Largest step, 5 mismatch samples | 14.30 | 13.51 | 11.81 | at most 15 | MHz | sweep, extracted bank wiring |
+| Smallest step, 5 mismatch samples | 3.96 | 3.83 | 3.58 | at least 2 | MHz | sweep, extracted bank wiring |
+| Start-up to 600 mV differential, worst code | 3.14 | 1.72 | 1.35 | at most 30 | ns | extracted core |
+| gm_bias at 90 %, in the core bench | 2.25 | 1.45 | 1.02 | at most 10 | ns | extracted core |
+| Amplitude settling after a 0 to 255 or 255 to 0 step | 17.5 | 11.7 | 6.4 | at most 30 | ns | extracted core |
+| Differential peak swing, code 0 / 255 | 0.701 / 0.745 | 0.818 / 0.865 | 0.898 / 0.946 | 0.7 to 0.9 (project) | V | extracted core |
+| Peak device voltage from power-up | 1.627 | 1.635 | 1.635 | at most 1.5 | V | extracted core |
+| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.9 | | at most -110 | dBc/Hz | model |
 | Model against transistors, codes 0, 128, 255 | | 0.29 | | at most 1.5 | % | model, extracted core |
-| Test-mode count error at code 0, 128, 255 | 0.29 to 0.37 | -0.71 to 0.10 | -0.08 to 0.36 | within 1 | counts | whole macro, extracted core |
-| Power in test mode, code 0 / 255 | 6.29 / 4.72 | 9.29 / 7.48 | 13.19 / 11.48 | 15 at typical | mW | whole macro, extracted core |
+| Test-mode count error at code 0, 128, 255 | -0.40 to 0.08 | -0.17 to -0.06 | -0.45 to 0.03 | within 1 | counts | whole macro, extracted core |
+| Power in test mode, code 0 / 255 | 6.22 / 4.64 | 9.21 / 7.38 | 13.11 / 11.38 | 15 at typical | mW | whole macro, extracted core |
 | Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA | schematic |
 | Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF | schematic |
 
-Three figures miss their limits, and each is listed as open in `signoff/pending`. The largest
-device voltage is 1.63 V, reached by the varactors that stay at high capacitance just after a
-step from code 0 to code 255 (design note on core stress). The regulated swing falls just under
-0.7 V at slow, code 0, and rises over 0.9 V at fast, code 255, because the amplitude loop's OTA
-has a gain of only about 15 and loses it where slow code 0 needs the top source fully on (design
-note on the regulated swing).
+Two figures miss their limits, and both are listed as open in `signoff/pending`. The largest
+device voltage is 1.635 V, reached by the varactors that stay at high capacitance just after a
+step from code 0 to code 255 (design note on core stress). The regulated swing rises over 0.9 V
+at fast, code 255, and sits at 0.701 V at slow, code 0, just over its floor, because the
+amplitude loop's OTA has a gain of only about 15 and the swing follows the gate voltage that
+each code and corner needs (design note on the regulated swing). The tuning range, a stretch
+goal, is 29.2 % against 30 %.
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. Leeson's
-formula takes the noise factor F = 3.21 from .noise of the driven extracted core at its operating
-point, the loaded Q of 7.91, and a signal power of 1.62 mW from the model's amplitude and the
-tank's loss, at code 149 (5.500 GHz). The sum is L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2))
-with kT = 4.144 zJ, and it gives -97.0, -117.0 and -137.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
-The pair's flicker noise is left out of it.
+formula takes the noise factor F = 3.30 from .noise of the driven extracted core at its operating
+point, the loaded Q of 7.91, and a signal power of 1.63 mW from the model's amplitude and the
+tank's loss, at code 137 (5.501 GHz). The sum is L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2))
+with kT = 4.144 zJ, and it gives -96.9, -116.9 and -136.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
+It counts the pair's white noise only. The pair's flicker noise, the noise of the bank bias VB
+and the amplitude loop's reference reach the frequency as well and are not in it. The model's
+amplitude comes from free-running runs that had not settled, so the signal power, and with it
+the estimate, is about 1 dB optimistic.
 
 ## Model
 
@@ -101,14 +103,16 @@ The pair's flicker noise is left out of it.
 g3 v^3, used with the macro's own coil subcircuit. The model bench fits its parameters at the
 corner it runs, from the extracted core and the amplitude loop at each code's operating point.
 
-| Code | c (fF) | g (mS) | g1 (mS) | g3 (mA/V^3) | Model (GHz) | Transistors (GHz) | Model swing (V) | Transistor swing (V) |
+| Code | c (fF) | g (mS) | g1 (mS) | g3 (mA/V^3) | Model (GHz) | Transistors (GHz) | Model swing (V) | Free-running swing (V) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1084.0 | 0.712 | 6.44 | 3.72 | 4.801 | 4.814 | 0.843 | 0.818 |
-| 128 | 867.0 | 0.743 | 5.80 | 3.08 | 5.375 | 5.390 | 0.945 | 0.930 |
-| 255 | 621.6 | 0.833 | 4.89 | 2.81 | 6.357 | 6.375 | 0.953 | 0.917 |
+| 0 | 1065.3 | 0.716 | 6.38 | 3.69 | 4.844 | 4.857 | 0.845 | 0.819 |
+| 128 | 844.6 | 0.749 | 5.72 | 3.04 | 5.446 | 5.462 | 0.949 | 0.932 |
+| 255 | 594.8 | 0.843 | 4.80 | 2.76 | 6.499 | 6.518 | 0.957 | 0.920 |
 
 The figures are at typical, from the model bench of the same run. The model reads 0.28 to
-0.29 % low in frequency and 2 to 4 % high in swing.
+0.29 % low in frequency. The last column is the transistors' swing in the model bench's own
+free-running runs (14 ns at code 128, then 8 ns at codes 0 and 255), which had not settled. The
+settled swings are those of the core bench in the table above.
 
 ## Test mode
 
@@ -132,13 +136,13 @@ count is 0.78125 MHz at WSEL 8.
 | DIVCLK for a settled count at DONE | above 109 MHz, or stopped |
 | SCK | at most REFCLK/16, SDO sampled on the rising edge |
 
-Switching TEST_EN moves the tank frequency by at most 1.44 MHz (core bench, fast corner, code
+Switching TEST_EN moves the tank frequency by at most 1.45 MHz (core bench, fast corner, code
 255 after the step from code 0, extracted core), which is less than one code step there. The divider's input capacitance differs by at most
 0.25 fF between the two modes.
 
 The counter is synthesised and routed with the kit's stock OpenROAD flow on the sg13g2 cells
-(369 cells, 6145 um2). With a 5 % derate its worst setup slack is 0.215 ns at the slow library and
-1.316 ns at the fast one, and its worst hold slack 0.381 ns and 0.131 ns, with DIVCLK
+(364 cells, 6040 um2). With a 5 % derate its worst setup slack is 0.255 ns at the slow library and
+1.338 ns at the fast one, and its worst hold slack 0.386 ns and 0.134 ns, with DIVCLK
 constrained at 2.2 ns and no routing violation.
 
 ## Curves
@@ -150,8 +154,8 @@ Each plot is drawn by `doc/plots.py` from the run folders of the same CI run.
 ![Step size against code](img/step_code.png)
 
 Both plots come from the sweep bench, which builds every code's tank from each cell's
-capacitance and the extracted bank wiring. Its band reads about 1 % low at code 0 and 1.4 to
-1.8 % high at code 255 against the core bench (design review L5), so the frequencies in the table
+capacitance and the extracted bank wiring. Its band reads about 1 % low at code 0 and 1.5 to
+2.0 % high at code 255 against the core bench (design review L5), so the frequencies in the table
 above are the core bench's. The steps grow with the frequency, because the frequency moves as
 C^-1/2 and the bank's capacitance steps are equal.
 

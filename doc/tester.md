@@ -26,7 +26,7 @@ Operating conditions), above what its devices are rated for. A missing IBIAS sto
 and every count then reads 0.
 
 The frequency is measured with TEST_EN high. Switching test mode moves the tank by at most
-1.27 MHz (datasheet, Test mode), which is less than one code step there, so a frequency read here
+1.45 MHz (datasheet, Test mode), which is less than one code step there, so a frequency read here
 is within that of the same code in normal operation.
 
 ## Sequence

@@ -245,3 +245,23 @@ step at 36 ns and TEST_EN at 77 ns would put swing_code0 at slow at 0.693 V (0.7
 limit 0.7), and the frequency over 5 ns at slow, first code 255, still rises by 0.19 % from 21 to
 41 ns. The loop's slow tail sets the length, so the bench stays as it is until the loop is
 redesigned.
+
+## Sign-off run after the second round
+
+`.ci/run` on a clean clone of 69d8fa6 with an empty HOME, and nothing else running, took 2130 s
+of wall time (35.5 minutes) and 16464 CPU-seconds (274 CPU-minutes), against 2616 s and 19736 s
+for 2268700. The run folders give these times, from each deck's start to its log:
+
+| Runs | 2268700 (s) | 69d8fa6 (s) |
+|---|---|---|
+| testmode, 9 runs | 766 to 895, 7567 in all | 655 to 775, 6267 in all |
+| core, 6 runs | 979 to 1205, 6611 in all | 843 to 971, 5404 in all |
+| testpath_sweep, 30 runs | 88 to 92, 2751 in all | 57 to 72, 1926 in all |
+| sweep, 15 samples | 1073 in all | 1053 in all |
+| encoder, 3 runs | about 215 each, 658 in all | 125 to 129, 382 in all |
+
+The two levers of this round account for about 1100 CPU-seconds. The rest of the difference is
+the long runs, whose decks did not change, running 13 to 18 % faster: the run of 2268700 had a
+`make main` beside it and this one had none. Every figure of the sign-off is the same as in the
+run of 2268700 to its last printed digit, apart from the chirped divider bench (worst 0.0488
+cycles against 0.044).
