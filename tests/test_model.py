@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas import model, sweep, waveform
+from meas import model, spice_run, waveform
 
 L_DIFF = 1.0e-9
 R_DIFF = 3.456
@@ -115,7 +115,7 @@ def test_bank_fit_recovers_every_code():
 
 def test_nearest_code_either_way():
     tank, _ = synthetic_bank()
-    freqs = sweep.tank_frequency(L_DIFF, tank, R_DIFF)
+    freqs = spice_run.tank_frequency(L_DIFF, tank, R_DIFF)
     code = model.nearest_code(freqs, 5.5e9)
     assert abs(freqs[code] - 5.5e9) == np.min(np.abs(freqs - 5.5e9))
     # the same frequencies in falling order give the mirrored code
@@ -139,11 +139,11 @@ def test_worst_error_in_both_orders():
 
 
 def driven_table(swing, c_diff, g_diff, k=0.0, cycles=(2, 1), offset=3e-3, stop=None):
-    period = 1 / sweep.F_DRIVE
+    period = 1 / spice_run.F_DRIVE
     points = 100
     count = points * sum(cycles) + 1 if stop is None else int(stop / period * points)
     t = np.arange(count) * period / points
-    w = 2 * math.pi * sweep.F_DRIVE
+    w = 2 * math.pi * spice_run.F_DRIVE
     v = swing * np.sin(w * t)
     current = g_diff * v + c_diff * swing * w * np.cos(w * t)
     return {"time": t, "vp#branch": -(offset + current), "vn#branch": -(offset - current),
@@ -154,7 +154,7 @@ def driven_table(swing, c_diff, g_diff, k=0.0, cycles=(2, 1), offset=3e-3, stop=
 def test_driven_admittance_of_a_known_element():
     table = driven_table(0.8, 1.05e-12, -2.5e-3, k=0.78)
     result = model.driven_admittance(table, 0.8, (2, 1), ["xcore.bp", "xcore.bn"])
-    w = 2 * math.pi * sweep.F_DRIVE
+    w = 2 * math.pi * spice_run.F_DRIVE
     assert result["y"].imag / w == pytest.approx(1.05e-12, rel=1e-9)
     assert result["y"].real == pytest.approx(-2.5e-3, rel=1e-9)
     assert result["k"] == pytest.approx(0.78, rel=1e-9)
@@ -165,8 +165,8 @@ def test_driven_admittance_of_a_known_element():
 
 
 def test_driven_admittance_of_a_short_run():
-    table = driven_table(0.8, 1.05e-12, -2.5e-3, stop=2.5 / sweep.F_DRIVE)
-    with pytest.raises((sweep.SweepError, waveform.WaveformError)):
+    table = driven_table(0.8, 1.05e-12, -2.5e-3, stop=2.5 / spice_run.F_DRIVE)
+    with pytest.raises((spice_run.SpiceError, waveform.WaveformError)):
         model.driven_admittance(table, 0.8, (2, 1))
 
 
@@ -231,7 +231,7 @@ def test_flicker_corner(tmp_path):
 def test_noise_file_garbled(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(" frequency onoise_spectrum\n 1.0e+05 nan\n 1.0e+06 2.0e-11\n")
-    with pytest.raises(sweep.SweepError):
+    with pytest.raises(spice_run.SpiceError):
         model.noise_density(path)
 
 
@@ -253,7 +253,7 @@ def test_noise_decks_leave_klu(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     point = {"swing": 0.8, "vg": 0.4, "ct": 0.64}
-    levels = {line: 0.0 for line in sweep.LINES}
+    levels = {line: 0.0 for line in spice_run.LINES}
     for deck in (model.driven_deck(levels, point, ["xcore.bp", "xcore.bn"], "d.txt", noise=True),
                  model.replica_deck({5: point}, (5,), 5),
                  model.resistor_noise_deck()):

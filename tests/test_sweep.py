@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from meas import sweep
+from meas import spice_run, sweep
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -14,33 +14,33 @@ R_DIFF = 3.456
 
 def test_known_tank():
     # 1.0 nH across 2.29 pF a side (1.145 pF differential) rings at 4.703 GHz without loss
-    assert sweep.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(4.7035e9, rel=1e-4)
+    assert spice_run.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(4.7035e9, rel=1e-4)
     # the coil's series resistance lowers it by about (R / L)^2 / (2 w^2), 0.7 % here
-    lossy = sweep.tank_frequency(L_DIFF, 2.29e-12, R_DIFF)
+    lossy = spice_run.tank_frequency(L_DIFF, 2.29e-12, R_DIFF)
     w2 = 1 / (L_DIFF * 1.145e-12) - (R_DIFF / L_DIFF) ** 2
     assert lossy == pytest.approx(math.sqrt(w2) / (2 * math.pi), rel=1e-12)
-    assert lossy / sweep.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(0.99314, abs=1e-4)
+    assert lossy / spice_run.tank_frequency(L_DIFF, 2.29e-12) == pytest.approx(0.99314, abs=1e-4)
 
 
 def test_factor_of_two():
     # four times the capacitance halves the frequency; twice the capacitance does not
-    low = sweep.tank_frequency(L_DIFF, 4 * 1.24e-12)
-    high = sweep.tank_frequency(L_DIFF, 1.24e-12)
+    low = spice_run.tank_frequency(L_DIFF, 4 * 1.24e-12)
+    high = spice_run.tank_frequency(L_DIFF, 1.24e-12)
     assert high / low == pytest.approx(2.0, rel=1e-12)
-    assert sweep.tank_frequency(L_DIFF, 2 * 1.24e-12) / low == pytest.approx(math.sqrt(2), rel=1e-12)
+    assert spice_run.tank_frequency(L_DIFF, 2 * 1.24e-12) / low == pytest.approx(math.sqrt(2), rel=1e-12)
 
 
 def test_bad_tank():
     with pytest.raises(sweep.SweepError):
-        sweep.tank_frequency(L_DIFF, 0.0)
+        spice_run.tank_frequency(L_DIFF, 0.0)
     with pytest.raises(sweep.SweepError):
-        sweep.tank_frequency(L_DIFF, 1e-12, r_diff=100.0)
+        spice_run.tank_frequency(L_DIFF, 1e-12, r_diff=100.0)
 
 
 def uniform_bank(lsb=4.15e-15, top=1.24e-12):
     codes = np.arange(256)
     c_side = top + (255 - codes) * lsb
-    return codes, sweep.tank_frequency(L_DIFF, c_side)
+    return codes, spice_run.tank_frequency(L_DIFF, c_side)
 
 
 def test_steps_of_uniform_bank():
@@ -88,31 +88,31 @@ def test_missing_or_repeated_code_fails():
 
 
 def test_phasor_reads_capacitance():
-    freq = sweep.F_DRIVE
+    freq = spice_run.F_DRIVE
     period = 1 / freq
-    t = np.arange(0, 6 * period, period / sweep.POINTS)
+    t = np.arange(0, 6 * period, period / spice_run.POINTS)
     w = 2 * math.pi * freq
     c_true, g_true, peak = 33e-15, 2e-6, 0.35
     v = peak * np.sin(w * t)
     i = c_true * peak * w * np.cos(w * t) + g_true * v
-    y = sweep.phasor(t, i, freq, 2 * period, 2) / sweep.phasor(t, v, freq, 2 * period, 2)
+    y = spice_run.phasor(t, i, freq, 2 * period, 2) / spice_run.phasor(t, v, freq, 2 * period, 2)
     assert np.imag(y) / w == pytest.approx(c_true, rel=1e-6)
     assert np.real(y) == pytest.approx(g_true, rel=1e-4)
     # a current with its sign turned reads negative, and half the current half the capacitance
-    y_half = sweep.phasor(t, i / 2, freq, 2 * period, 2) / (-1j * peak)
+    y_half = spice_run.phasor(t, i / 2, freq, 2 * period, 2) / (-1j * peak)
     assert np.imag(y_half) / w == pytest.approx(c_true / 2, rel=1e-6)
 
 
 def test_phasor_needs_the_whole_window():
-    freq = sweep.F_DRIVE
+    freq = spice_run.F_DRIVE
     period = 1 / freq
-    t = np.arange(0, 3 * period, period / sweep.POINTS)
+    t = np.arange(0, 3 * period, period / spice_run.POINTS)
     with pytest.raises(sweep.SweepError):
-        sweep.phasor(t, np.sin(t), freq, 2 * period, 2)
+        spice_run.phasor(t, np.sin(t), freq, 2 * period, 2)
 
 
 def test_tank_model_recovers_its_parts():
-    w = 2 * math.pi * sweep.F_DRIVE
+    w = 2 * math.pi * spice_run.F_DRIVE
     fixed, couple, lines = 500e-15, 8.0e-12, 85e-15
     bank = {0: 2.2e-12, 128: 1.5e-12, 255: 0.75e-12}
     admittance = {}
@@ -147,7 +147,7 @@ def test_gray_order_back_to_codes():
 
 
 def test_read_table(tmp_path):
-    table = sweep.read_table(CASES / "sweep_dc.txt", "v-sweep")
+    table = spice_run.read_table(CASES / "sweep_dc.txt", "v-sweep")
     assert list(table) == ["v-sweep", "v(xcore.xu0.k)", "v(xcore.xhalf.k)"]
     assert table["v(xcore.xu0.k)"][1] == pytest.approx(1.2)
 
@@ -157,11 +157,11 @@ def test_truncated_table_fails(tmp_path):
     cut = tmp_path / "cut.txt"
     cut.write_text(text[:-9])
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(cut, "v-sweep")
+        spice_run.read_table(cut, "v-sweep")
     short = tmp_path / "short.txt"
     short.write_text("\n".join(text.splitlines()[:-1])[:-20] + "\n")
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(short, "v-sweep")
+        spice_run.read_table(short, "v-sweep")
 
 
 def test_garbled_table_fails(tmp_path):
@@ -169,15 +169,15 @@ def test_garbled_table_fails(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(text.replace("1.200000e+00", "1.2000x0e+00", 1))
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(garbled, "v-sweep")
+        spice_run.read_table(garbled, "v-sweep")
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(CASES / "sweep_dc.txt", "time")
+        spice_run.read_table(CASES / "sweep_dc.txt", "time")
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(tmp_path / "absent.txt", "v-sweep")
+        spice_run.read_table(tmp_path / "absent.txt", "v-sweep")
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     with pytest.raises(sweep.SweepError):
-        sweep.read_table(empty, "v-sweep")
+        spice_run.read_table(empty, "v-sweep")
 
 
 NETLIST_SCHEMATIC = """
@@ -200,18 +200,18 @@ XM1 xu10_k BP xu10_k xu10_k sg13_lv_pmos w=1.35u l=0.5u
 
 
 def test_netlist_reading():
-    assert sweep.coil_values(NETLIST_SCHEMATIC) == pytest.approx((1.0e-9, 3.456))
-    assert sweep.core_net(NETLIST_SCHEMATIC, "xu10/k") == "xcore.xu10.k"
-    assert sweep.core_net(NETLIST_EXTRACTED, "xu10/k") == "xcore.xu10_k"
-    assert sweep.core_net(NETLIST_EXTRACTED, "bp", "xcore_0") == "xcore_0.bp"
+    assert spice_run.coil_values(NETLIST_SCHEMATIC) == pytest.approx((1.0e-9, 3.456))
+    assert spice_run.core_net(NETLIST_SCHEMATIC, "xu10/k") == "xcore.xu10.k"
+    assert spice_run.core_net(NETLIST_EXTRACTED, "xu10/k") == "xcore.xu10_k"
+    assert spice_run.core_net(NETLIST_EXTRACTED, "bp", "xcore_0") == "xcore_0.bp"
     with pytest.raises(sweep.SweepError):
-        sweep.core_net(NETLIST_SCHEMATIC, "xu11/k")
+        spice_run.core_net(NETLIST_SCHEMATIC, "xu11/k")
     with pytest.raises(sweep.SweepError):
-        sweep.coil_values(NETLIST_EXTRACTED)
-    assert sweep.spice_number("14.7u") == pytest.approx(14.7e-6)
-    assert sweep.spice_number("2meg") == pytest.approx(2e6)
+        spice_run.coil_values(NETLIST_EXTRACTED)
+    assert spice_run.spice_number("14.7u") == pytest.approx(14.7e-6)
+    assert spice_run.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(sweep.SweepError):
-        sweep.spice_number("abc")
+        spice_run.spice_number("abc")
 
 
 def cell_lines(cell):
@@ -311,11 +311,11 @@ def test_dc_core_drops_only_wells_and_decoupling():
 def cell_tables(high=33e-15, low=10e-15):
     """Drive currents of every cell as ngspice reports them: a source's branch current flows
     into its positive node, so it is minus the cell's current."""
-    freq = sweep.F_DRIVE
+    freq = spice_run.F_DRIVE
     w = 2 * math.pi * freq
     period = 1 / freq
     t = np.arange(0, (sweep.SETTLE_CYCLES + sweep.MEASURE_CYCLES) * period + period / 2,
-                  period / sweep.POINTS)
+                  period / spice_run.POINTS)
     tables = []
     for c_cell in (high, low):
         table = {"time": t}
