@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout layout-png model main flow test pytest signoff cv converge crossings tester-demo loop-margin clean
+.PHONY: all setup cosim layout layout-png model main flow test pytest signoff cv converge crossings tester-demo loop-margin phase-noise-edges clean
 
 all: cosim layout model
 
@@ -101,6 +101,12 @@ tester-demo: setup cosim model
 loop-margin: setup layout
 	signoff sim signoff/dev/loop.toml loop_margin --corner tt,slow,fast --at code=0,255 -j 2 \
 	  --out build/signoff/loop-margin
+
+# Phase-noise terms at the codes nearest the band edges, 5.15 and 5.85 GHz, at typical (not part
+# of CI; the figures are recorded in doc/notes/phase-noise.md)
+phase-noise-edges: setup layout model
+	signoff sim signoff/anavarlc.toml model --corner tt --at f_target=5.15e9,5.85e9 -j 2 \
+	  --out build/signoff/phase-noise-edges
 
 clean:
 	rm -rf build spec

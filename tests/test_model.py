@@ -181,7 +181,7 @@ def free_table(settle, frequency=4.7e9, swing=0.84, drift=0.0, stop=None):
     return {"time": t, "v(p)": 0.65 + vd / 2, "v(n)": 0.65 - vd / 2,
             "i(vtop)": np.full(count, 5.5e-3), "v(vg)": np.full(count, 0.395),
             "v(ct)": np.full(count, 0.64), "v(xloop.pk)": np.full(count, 0.39),
-            "v(xloop.pr)": np.full(count, 0.392)}
+            "v(xloop.pr)": np.full(count, 0.392), "v(vb)": np.full(count, 0.176)}
 
 
 def test_free_figures_of_a_known_sinusoid():
@@ -191,6 +191,7 @@ def test_free_figures_of_a_known_sinusoid():
     assert figures["drift_pct_ns"] == pytest.approx(0.0, abs=0.05)
     assert figures["i_top"] == pytest.approx(5.5e-3)
     assert figures["preset"] == pytest.approx({"vg": 0.395, "ct": 0.64, "pk": 0.39, "pr": 0.392})
+    assert figures["vb"] == pytest.approx(0.176)
 
 
 def test_free_figures_see_a_drift_of_either_sign():
