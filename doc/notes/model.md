@@ -54,6 +54,9 @@ in the sweep. That saves about 16 % of a free-running run.
 | Code nearest 5.5 GHz | arithmetic on codes 0 and 255, checked at 128 | the Leeson code |
 | Replica | `replica.sp`: the pair and the top source at their schematic sizes, driven as above at 0.8 to 1.2 times each code's swing | g1 and g3 at the operating current, the pair's own noise |
 | Model | `model.sp`: the element across the coil at the four codes, 1 ps and 0.5 ps steps | the model's frequency and amplitude |
+| Target's own run | `free_<code>.sp` at the target code, 20 ns from the loop's levels at the nearest check code | the settled swing, VG, CT and VB that the target's fits and P_sig use |
+| Noise at the target | `held_noise.sp`: VG held, .noise at VB, at PK against PR and on the top source's current | the densities of the phase-noise terms |
+| Held runs | `held_steps.sp`, `held_vb_low.sp`, `held_vb_high.sp`: VG and VB from sources, steps of VG, VDD and VB | the pushing factors |
 
 **Operating point.** VG is held in the driven decks at the level that the loop reached in the
 free-running run, so the top source feeds the pair the current that the loop settles to. CT is left
@@ -76,8 +79,8 @@ replica is used for the conductance only, while every capacitance comes from the
 MIM holds Ccouple (1 - k) / k, where k is the bank's share of the tank swing. Codes 0 and 255 fix
 Cfixed and Ccouple, and the bank side is taken as linear in the code. Code 128 checks it: 1735.3 fF
 predicted against 1733.6 fF driven. The code whose frequency is nearest 5.5 GHz is then driven
-itself. It had no free-running run, so its swing, VG and CT are interpolated in the code between
-codes 128 and 255.
+itself. It has a free-running run of its own, long enough for the loop to settle, and its swing, VG and
+CT come from there (doc/notes/phase-noise.md).
 
 ## Frequency accuracy
 
@@ -127,7 +130,8 @@ The phase noise is an estimate, in the 1/f^2 region of Leeson's expression:
     L(df) = 10 log10[(2 F k T / P_sig) (1 + (f0 / (2 Q df))^2)]
 
 with f0 the model's frequency at the code nearest 5.5 GHz, Q = w0 c / G the loaded tank's Q (G is g
-plus the coil's R c / L), P_sig = A^2 G / 2 from the model's amplitude, and F the noise factor. F
+plus the coil's R c / L), P_sig = A^2 G / 2 from the transistors' settled swing at that code, and F
+the noise factor. F
 is the differential short-circuit noise current of the driven-core deck at its DC operating point
 (the extracted core, its neighbours and the pair with each device at half the top source's
 current), plus the coil's 4kT R c / L, over 4kT G. It is taken at 5.5 GHz, where the core's noise
@@ -146,6 +150,9 @@ the 1/f^3 corner of the phase noise is not known from this bench. The 1 MHz figu
 optimistic.
 
 ## Results
+
+The tables below come from the bench before the target code had its own settled run. The
+phase-noise terms and Leeson's term from the settled swing are in doc/notes/phase-noise.md.
 
 Run: `signoff sim signoff/anavarlc.toml model --corner tt --out build/signoff/model-tt`, typical
 corner (1.2 V, 27 C), no mismatch, extracted core, at commit 5e5f974; the run at c32d710 gave
