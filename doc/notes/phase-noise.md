@@ -28,8 +28,9 @@ The supply is not in the sum.
 closed, starting from the loop's levels at the nearest check code (128). Leeson's P_sig is
 A^2 G / 2 with A the transistors' swing over the last 2 ns of that run, not the model's amplitude.
 The swing's drift there is printed as `swing_drift_5g5_pct_ns`. If it is above 0.1 %/ns the bench
-says that the phase-noise figures are bounds. A 25 ns copy of this run showed the swing at
-0.8426 V at 20 ns and 0.8414 V at 23 ns, heading for about 0.839 V, so the 20 ns reading is within
+says that the phase-noise figures are bounds. A 25 ns copy of this run (the bench's deck with a
+longer settle, run with ngspice in /work/runs/pn-settle-137 on the extracted netlist of the
+clean-clone CI run of 2268700) showed the swing at 0.8426 V at 20 ns and 0.8414 V at 23 ns, heading for about 0.839 V, so the 20 ns reading is within
 0.5 % of settled (about 0.04 dB in Leeson's term).
 
 **Pushing factors.** VG and VB are held by sources at the settled run's levels, so the loop is
@@ -135,6 +136,21 @@ for instance the loop's by 7 dB and VB's by 3 dB (total -110.2 dBc/Hz).
 
 `make phase-noise-edges` runs the same bench at the codes nearest 5.15 and 5.85 GHz
 (`--at f_target=5.15e9,5.85e9`, which the bench reads as `SIGNOFF_F_TARGET`). It is not part of CI.
+Its run at commit c471bc8 (typical, extracted core, run folder
+`build/signoff/phase-noise-edges` of the worktree, 10 min 55 s of wall time for both targets side
+by side, 1264 s of user time) gave:
+
+| Target | Code | Swing (drift) | Pair | VB | Loop | Top (bound) | Total at 1 MHz |
+|---|---|---|---|---|---|---|---|
+| 5.15 GHz | 73 | 0.833 V (-0.04 %/ns) | -116.5 | -126.3 | -123.8 | -140.7 | -115.4 |
+| 5.5 GHz | 137 | 0.844 V (-0.09 %/ns) | -116.0 | -111.9 | -107.7 | -124.3 | -105.8 |
+| 5.85 GHz | 187 | 0.855 V (-0.11 %/ns) | -115.6 | -106.1 | -100.5 | -117.2 | -99.3 |
+
+All in dBc/Hz. The pushing factors grow steeply with the code, because the bank's share of the
+tank rises: df/dVB is -18.9, -99.2 and -194.5 MHz/V and df/dA -3.4, -22.3 and -51.9 MHz/V at codes
+73, 137 and 187. At code 187 the swing still drifted 0.11 %/ns at the end of its settled run, so
+the bench printed those figures as bounds. The supply density that holds the supply's term at
+-122 dBc/Hz at 1 MHz (swing held by the loop) is 25.6, 9.2 and 5.4 nV/rtHz.
 
 ## Run time
 
