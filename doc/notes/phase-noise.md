@@ -154,7 +154,8 @@ the bench printed those figures as bounds. The supply density that holds the sup
 
 ## Run time
 
-The bench took 11 min 1 s of wall time and 658 s of user time at tt with the machine shared by a
-full sign-off run, against 226 s of ngspice CPU in the clean-clone CI run of 2268700. The new runs
-cost 107 s (the target's settled run), 8 s (.noise) and 300 s (held runs: 209, 46 and 45 s).
-The configuration allows the bench 30 minutes.
+The bench took 9 min 43 s of wall time and 581 s of user time at tt in /work/runs/pn-model2, with
+the machine shared by a full sign-off run (573 s of it ngspice), against 226 s of ngspice CPU in
+the clean-clone CI run of 2268700. The new runs cost 83 s (the target's settled run), 7 s (.noise)
+and 281 s (held runs: 204, 42 and 35 s). The first run of the same decks, /work/runs/pn-model,
+took 11 min 1 s and 658 s. The configuration allows the bench 30 minutes.
