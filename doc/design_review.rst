@@ -437,3 +437,67 @@ Review of the sign-off time
        the limit), because the bank lines carry 90 fF less.
      - CI wall time and CPU-minutes; ``budget:ci`` in ``signoff/pending``;
        ``doc/notes/core-extracted-runtime.md``.
+
+Review of the phase noise
+-------------------------
+
+The figures below are at typical from the model bench on the extracted core
+(``signoff sim signoff/anavarlc.toml model --corner tt``), with run folders under ``/work/runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Leeson's estimate counts the pair's white noise only. VB reaches every varactor with
+       36.1 nV/sqrt(Hz) at 1 MHz, and the loop copies its reference's noise onto the swing,
+       which moves the frequency through the varactors. With every term the sum at code 137 was
+       -105.8 dBc/Hz (``pn-model2``: Leeson -116.0, VB -111.9, loop -107.7, top source -124.3
+       as an open-loop bound).
+     - Binding figure missed
+     - The model bench prints every term and the total (-105.8 dBc/Hz at code 137). A
+       vb_buf filtered at the follower's gate read 3.4 to 3.7 nV/sqrt(Hz) at 1 MHz and took the
+       VB term to -131.5 dBc/Hz, but it took ``swing_code0`` at slow to 0.686 V, so it is not in
+       the design yet (``doc/notes/vb-buffer.md``). Two filtered set points met the loop
+       reference's noise target and broke ``setpoint`` at slow under mismatch and
+       ``bias_alone`` at fast (``doc/notes/amp-loop-reference-noise.md``).
+     - ``phase_noise_total`` (open, in ``signoff/pending``); ``doc/notes/phase-noise.md``.
+   * - Y8
+     - Leeson's signal power came from the model's amplitude after free-running runs of 14 and
+       8 ns that had not settled (0.946 V implied against about 0.84 V settled), about 1 dB
+       optimistic.
+     - Estimate optimistic
+     - The code nearest 5.5 GHz gets a 20 ns closed-loop run of its own, and P_sig comes from
+       the transistors' swing over its last 2 ns (0.843 V, drift -0.08 %/ns). Leeson's term
+       moved from -116.9 to -116.0 dBc/Hz.
+     - ``phase_noise``, ``model.swing_drift_5g5_pct_ns`` (figures printed as bounds above
+       0.1 %/ns).
+   * - Y9
+     - ``make main`` stopped on a fresh clone, because it did not build the layout, and the
+       README did not say how long it runs.
+     - First use fails
+     - ``main`` depends on ``setup``, ``cosim`` and ``layout``, and the README gives its run
+       time and run folder.
+     - ``make -n main`` on a fresh clone with an empty HOME names Magic; ``make main`` ran
+       there (count_err -0.056).
+   * - Z1
+     - A set point filtered at PR no longer follows CT through the reference follower, and
+       every move of CT becomes a swing error of 2 dCT / 0.74.
+     - Breaks settling
+     - PR is left as it is. The filter of the set point belongs at its mirror's gate; the two
+       variants that did so are not kept (Y1).
+     - ``amp_loop_stability`` and the swing rows, unchanged in the CI run.
+   * - Z2
+     - A decoupling capacitance on VB behind a filter would take the bank's 3.2 pC at a band
+       jump and leave VB tens of millivolts off for microseconds.
+     - Frequency error after a jump
+     - The filter belongs at the follower's gate, with the follower driving VB at low
+       impedance. With the buffer tried, the frequency on the extracted core at tt, first code
+       0, was within 0.12 % of its final value from 20 ns after the step (5 ps windows,
+       /work/runs/vb-core-tt0).
+     - The core bench, once the filtered VB is in the design; ``doc/notes/vb-buffer.md``.

@@ -111,21 +111,32 @@ def phase_noise_plot(spec, label):
     path = spec / "model" / "tt" / "model_params.json"
     if not path.is_file():
         raise SystemExit(f"plots: missing {path}")
-    leeson = json.loads(path.read_text())["leeson"]
+    record = json.loads(path.read_text())
+    leeson, terms = record["leeson"], record["phase_noise"]
     offsets = np.logspace(4, 8, 81)
     f0, q = leeson["f0"], leeson["q_loaded"]
     floor = 2 * leeson["noise_factor"] * leeson["kt"] / leeson["p_sig"]
     noise = 10 * np.log10(floor * (1 + (f0 / (2 * q * offsets)) ** 2))
-    printed = {float(offset): value for offset, value in leeson["phase_noise_dbc"].items()}
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    axes.semilogx(offsets, noise, lw=1)
-    axes.plot(list(printed), list(printed.values()), "o", ms=3)
-    axes.plot([1e6], [-110], "kx")
-    axes.annotate("specification, 1 MHz", (1e6, -110), (1.5e6, -100), fontsize=8)
+    axes.semilogx(offsets, noise, color="tab:blue", lw=0.6, ls=":")
+
+    # the bench's terms at its three offsets
+    points = terms["offsets"]
+    names = {"pair": "pair, tank, feeds (Leeson)", "vb": "VB", "loop": "amplitude loop",
+             "top_bound": "top source (bound)"}
+    colours = {"pair": "tab:blue", "vb": "tab:green", "loop": "tab:orange", "top_bound": "tab:grey"}
+    for name, values in terms["terms_dbc"].items():
+        axes.semilogx(points, values, "o-", ms=3, lw=0.8, color=colours.get(name),
+                      label=names.get(name, name))
+    axes.semilogx(points, terms["total_dbc"], "s-", ms=3, lw=1.4, color="black", label="total")
+    axes.plot([1e6], [-110], "rx")
+    axes.annotate("limit, 1 MHz", (1e6, -110), (1.5e6, -100), fontsize=8)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", lw=0.3)
-    axes.set_title(f"Leeson estimate at {f0 / 1e9:.3f} GHz, typical, model", fontsize=9)
+    axes.legend(loc="lower left", fontsize=7)
+    axes.set_title(f"Phase-noise estimate by term at {f0 / 1e9:.3f} GHz, typical, model bench",
+                   fontsize=9)
     save(figure, "phase_noise.png", label)
 
 

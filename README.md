@@ -77,6 +77,15 @@ PASS. Its planted via fault is caught by LVS. The macro's three planted faults (
 start-up, counter window, column line) are caught in the same CI run, the column line by the
 `bank_states` row.
 
+The model bench also sums every term of the phase noise at the code nearest 5.5 GHz: Leeson's
+term for the pair, tank and feeds, and the FM terms of VB, the amplitude loop's reference and the
+top source, each from a pushing factor of the extracted core and a density from .noise
+(`doc/notes/phase-noise.md`). The project's `phase_noise_total` row holds that sum to -110 dBc/Hz
+and is open: the loop's reference and VB leave it near -106 dBc/Hz at typical. `make
+phase-noise-edges` gives the same sum at the codes nearest 5.15 and 5.85 GHz (two model runs side
+by side, about 11 minutes). The `loop_noise` bench prints the swing noise of the loop's reference
+at each corner, with no row.
+
 Outside CI, `make loop-margin` measures the amplitude loop's phase margin (at least 73 degrees on
 the extracted core against the 60 that the architecture asks for), `make crossings` runs the
 crossings of process, passives, supply and temperature, and `make tester-demo` runs the
