@@ -25,7 +25,7 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit 69d8fa6
+The figures below come from the sign-off run inside the clean-clone CI run of commit 935d528
 (`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
@@ -43,7 +43,7 @@ the run that gave it.
 | startup, to 600 mV differential | at most 30 ns | 3.14 ns | slow, first_code 255 (extracted) | met |
 | bias_startup, gm_bias at 90 % | at most 10 ns | 2.25 ns | slow, first_code 0 (extracted) | met |
 | amp_loop_stability, settling after a step | at most 30 ns | 17.5 ns | slow, first_code 255 (extracted) | met |
-| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.9 dBc/Hz | tt (model) | met |
+| phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.0 dBc/Hz | tt, code 137 (model) | met |
 | model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.29 % | tt, code 128 (model against extracted) | met |
 | test_count, count error at codes 0 and 255 | within 1 count | -0.45 | fast, code 255 (extracted core) | met |
 | main_tt and main, count error at code 128 | within 1 count | -0.06 | tt, code 128 (extracted core) | met |
@@ -53,7 +53,7 @@ the run that gave it.
 | flow_setup_fast, flow_hold_fast | slack at least 0 | 1.338 ns, 0.134 ns | fast library, 5 % derate (routed) | met |
 | flow_routed, routing violations | 0 | 0 | detailed route | met |
 | tuning_range (stretch) | at least 30 % | 29.2 % | tt (extracted) | missed, printed only |
-| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -116.9 dBc/Hz | tt (model) | met, printed only |
+| phase_noise_stretch (stretch) | at most -115 dBc/Hz | -116.0 dBc/Hz | tt, code 137 (model) | met, printed only |
 
 The project adds rows of its own for what the design review asks the benches to show.
 
@@ -70,6 +70,7 @@ The project adds rows of its own for what the design review asks the benches to 
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 | bank_states, cells in the wrong state at 64 codes | 0 | 0 | every corner (extracted core, DC) | met |
+| phase_noise_total, every term at 1 MHz from 5.5 GHz, an estimate | at most -110 dBc/Hz | -105.8 dBc/Hz | tt, code 137 (model, extracted core) | missed, open |
 
 `signoff/core.toml` signs off the drawn core alone: DRC clean, LVS matched, and the tank with
 the coil at code 255 (`tank_f_max`, at least 5.85 GHz, worst 6.333 GHz at fast), with SIGNOFF
@@ -115,8 +116,8 @@ Verilog-A model (not part of CI either). `make model` compiles the model with Op
 `make flow` runs the counter through the kit's stock OpenROAD flow (results in `build/flow`). CI runs `.ci/run`, which checks for the
 tools (ngspice, OpenVAF, Icarus Verilog, Magic, OpenROAD, Yosys, `signoff`, KLayout's Python
 module, the kit and the OpenROAD flow scripts at `$FLOW_HOME`), calls `make test` and prints
-`signoff/pending`. On a clean clone with eight cores it took 35.5 minutes and 274 CPU-minutes
-for commit 69d8fa6.
+`signoff/pending`. On a clean clone with eight cores it took 36.4 minutes and 279 CPU-minutes
+for commit 935d528.
 
 ## Sign-off
 

@@ -54,7 +54,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their 
 
 ## Electrical characteristics
 
-Every figure comes from the sign-off run in the clean-clone CI run of commit 69d8fa6
+Every figure comes from the sign-off run in the clean-clone CI run of commit 935d528
 (`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
 bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner). The
 core bench ran twice at each corner, from code 0 and from code 255; the swing columns give the
@@ -72,7 +72,8 @@ lower of the two runs at slow and the higher at fast.
 | Amplitude settling after a 0 to 255 or 255 to 0 step | 17.5 | 11.7 | 6.4 | at most 30 | ns | extracted core |
 | Differential peak swing, code 0 / 255 | 0.701 / 0.745 | 0.818 / 0.865 | 0.898 / 0.946 | 0.7 to 0.9 (project) | V | extracted core |
 | Peak device voltage from power-up | 1.627 | 1.635 | 1.635 | at most 1.5 | V | extracted core |
-| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.9 | | at most -110 | dBc/Hz | model |
+| Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.0 | | at most -110 | dBc/Hz | model |
+| Phase noise at 1 MHz from 5.5 GHz, every term, estimate | | -105.8 | | at most -110 (project) | dBc/Hz | model, extracted core |
 | Model against transistors, codes 0, 128, 255 | | 0.29 | | at most 1.5 | % | model, extracted core |
 | Test-mode count error at code 0, 128, 255 | -0.40 to 0.08 | -0.17 to -0.06 | -0.45 to 0.03 | within 1 | counts | whole macro, extracted core |
 | Power in test mode, code 0 / 255 | 6.22 / 4.64 | 9.21 / 7.38 | 13.11 / 11.38 | 15 at typical | mW | whole macro, extracted core |
@@ -87,15 +88,19 @@ amplitude loop's OTA has a gain of only about 15 and the swing follows the gate 
 each code and corner needs (design note on the regulated swing). The tuning range, a stretch
 goal, is 29.2 % against 30 %.
 
-The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. Leeson's
-formula takes the noise factor F = 3.30 from .noise of the driven extracted core at its operating
-point, the loaded Q of 7.91, and a signal power of 1.63 mW from the model's amplitude and the
-tank's loss, at code 137 (5.501 GHz). The sum is L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2))
-with kT = 4.144 zJ, and it gives -96.9, -116.9 and -136.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
-It counts the pair's white noise only. The pair's flicker noise, the noise of the bank bias VB
-and the amplitude loop's reference reach the frequency as well and are not in it. The model's
-amplitude comes from free-running runs that had not settled, so the signal power, and with it
-the estimate, is about 1 dB optimistic.
+The phase-noise figures are estimates, because ngspice has no periodic noise analysis. Leeson's
+formula takes the noise factor F = 3.20 from .noise of the driven extracted core at its operating
+point, the loaded Q of 7.88, and a signal power of 1.29 mW from the transistors' settled swing
+(0.843 V) and the tank's loss, at code 137 (5.502 GHz). The sum is
+L = 10 log10(2 F kT / P (1 + (f0 / (2 Q df))^2)) with kT = 4.144 zJ, and it gives -96.0, -116.0
+and -136.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz. The bank bias VB, the amplitude loop's
+reference and the top source reach the frequency as well, each as an FM term
+L = 10 log10(K^2 S / (2 df^2)) with K from runs of the extracted core with VG and VB held and S
+from .noise (design note on phase noise). At 1 MHz they are -111.9 dBc/Hz for VB, -107.7 for the
+loop and at most -124.3 for the top source, and the total is -105.8 dBc/Hz, which misses the
+project's -110. The pair's flicker noise is in none of them. Supply noise reaches the frequency
+at -123 MHz/V with the loop closed, so 9.2 nV/sqrt(Hz) at 1 MHz on VDD keeps its term at
+-122 dBc/Hz.
 
 ## Model
 

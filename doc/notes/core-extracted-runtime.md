@@ -265,3 +265,7 @@ the long runs, whose decks did not change, running 13 to 18 % faster: the run of
 `make main` beside it and this one had none. Every figure of the sign-off is the same as in the
 run of 2268700 to its last printed digit, apart from the chirped divider bench (worst 0.0488
 cycles against 0.044).
+
+The clean-clone run of 935d528, whose model bench adds the phase-noise terms (about 560
+CPU-seconds of ngspice against 227), took 2181 s of wall time (36.4 minutes) and 16743
+CPU-seconds (279 CPU-minutes).
