@@ -2,11 +2,12 @@
 
 import math
 import os
-import pathlib
 import re
 import subprocess
 
 import numpy as np
+
+from meas import waveform
 
 LINES = ([f"rf{r}" for r in range(8)] + [f"rp{r}" for r in range(8)]
          + [f"c{c}" for c in range(8)] + ["dh", "dq"])
@@ -68,44 +69,17 @@ def phasor(t, x, freq, t0, cycles):
 
 # ---- simulator output
 
-_NUMBER = re.compile(r"^[-+]?\d\.(\d+)e[-+]\d\d\d?$", re.IGNORECASE)
-
-
 def read_table(path, scale):
-    """An ngspice wrdata table (wr_singlescale, wr_vecnames) whose first column is scale."""
+    """An ngspice wrdata table (wr_singlescale, wr_vecnames) whose first column is scale, with
+    lower-case names."""
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SpiceError(f"{path}: cannot read ({error.strerror})") from None
-    if not lines:
-        raise SpiceError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != scale:
-        raise SpiceError(f"{path}: no header line starting with '{scale}'")
-    if len(set(names)) != len(names):
+        table = waveform.read_wrdata(path, scale)
+    except waveform.WaveformError as error:
+        raise SpiceError(str(error)) from None
+    lowered = {name.lower(): values for name, values in table.items()}
+    if len(lowered) != len(table):
         raise SpiceError(f"{path}: repeated column in the header")
-    rows, digits = [], None
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise SpiceError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
-        for field in fields:
-            match = _NUMBER.match(field)
-            if not match:
-                raise SpiceError(f"{path}:{number}: not a number: {field[:40]}")
-            # wrdata gives every value the same digits, so a shorter one is a cut-off line
-            digits = digits or len(match.group(1))
-            if len(match.group(1)) != digits:
-                raise SpiceError(f"{path}:{number}: cut-off value {field[:40]}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise SpiceError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SpiceError(f"{path}: non-finite value")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise SpiceError(f"{path}: {scale} does not increase")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    return lowered
 
 
 def column(table, name, path="table"):

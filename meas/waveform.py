@@ -15,7 +15,7 @@ class WaveformError(ValueError):
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -25,8 +25,8 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: empty file")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: no header line starting with 'time' (set wr_vecnames)")
+    if not names or names[0].lower() != scale:
+        raise WaveformError(f"{path}: no header line starting with '{scale}' (set wr_vecnames)")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column in the header (set wr_singlescale)")
 
@@ -53,7 +53,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: non-finite sample")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+        raise WaveformError(f"{path}: {scale} does not increase")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 

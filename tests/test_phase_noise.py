@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from meas import model, spice_run, waveform
+from test_model import noise_file
 
 
 def test_fm_term_of_a_known_source():
@@ -113,13 +114,6 @@ def test_terms_refuse_a_detector_that_does_not_follow_the_swing():
         model.phase_noise_terms(leeson, factors(dpk_dswing=-0.37), noise())
     with pytest.raises(model.ModelError):
         model.phase_noise_terms(leeson, factors(), noise(vb=np.array([1e-15, -1e-15, 1e-15])))
-
-
-def noise_file(path, frequencies, densities):
-    lines = [" frequency onoise_spectrum"]
-    lines += [f" {f:.9e} {d:.9e}" for f, d in zip(frequencies, densities)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_noise_levels(tmp_path):
