@@ -79,16 +79,22 @@ converge: setup
 	signoff sim signoff/dev/converge.toml converge --corner tt --at code=0,255 -j 2 \
 	  --out build/signoff/converge
 
-# Each block's shortest bench at the crossings of process, passives, supply and temperature
-# (not part of CI; the figures are recorded in doc/notes/crossings.md)
+# Each block's shortest bench at the crossings of process, passives, supply and temperature, and
+# the crossing rows of signoff/dev/crossings.toml (not part of CI; the figures are recorded in
+# doc/notes/crossings.md and doc/notes/testpath-crossings.md)
 CROSSINGS := ss_cold_low,ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
-crossings: setup
+TESTPATH_CROSSINGS := $(CROSSINGS),ss_hot_low,ss_bcs_hot,ss_bcs_60,slow_60,fast_40
+crossings: setup layout cosim
 	signoff sim signoff/dev/crossings.toml gm_bias encoder amp_setpoint cv_unit \
 	  --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+	signoff sim signoff/dev/crossings.toml testpath_sweep --corner $(TESTPATH_CROSSINGS) \
+	  --samples 0 --at amp=0.25,0.31,0.55 -j 4 --out build/signoff/crossings-testpath
 	signoff sim signoff/dev/crossings.toml core --corner ss_bcs --at first_code=0 \
 	  --out build/signoff/crossings-core-low
 	signoff sim signoff/dev/crossings.toml core --corner ff_wcs --at first_code=255 \
 	  --out build/signoff/crossings-core-high
+	signoff sim signoff/dev/crossings.toml testmode --corner ss_bcs --at code=0,255 -j 2 \
+	  --out build/signoff/crossings-testmode
 
 # The tester procedure on the van der Pol model at a few codes (not part of CI; the figures are
 # recorded in doc/tester.md). PARAMS may name a model_params.json written by the model bench.
