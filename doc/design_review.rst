@@ -501,3 +501,9 @@ The figures below are at typical from the model bench on the extracted core
        0, was within 0.12 % of its final value from 20 ns after the step (5 ps windows,
        /work/runs/vb-core-tt0).
      - The core bench, once the filtered VB is in the design; ``doc/notes/vb-buffer.md``.
+   * - V3
+     - At ss, bcs passives, 1.08 V and 40 uA the second CML divider stayed balanced, and test
+       mode latched 0.
+     - Test mode dead
+     - 8 um pairs, clock devices 2.75 times the diode, 16 fF coupling.
+     - ``divider_sweep_low_gain``, ``test_count_ss_bcs`` (``make crossings``).

@@ -66,7 +66,7 @@ The project adds rows of its own for what the design review asks the benches to 
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
 | divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
-| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.049 cycles | slow, 0.25 V, sample 1 (schematic) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.55 V, sample 2 (schematic, `signoff sim` of the resized second divider) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 | bank_states, cells in the wrong state at 64 codes | 0 | 0 | every corner (extracted core, DC) | met |
@@ -86,6 +86,13 @@ and is open: the loop's reference and VB leave it near -106 dBc/Hz at typical. `
 phase-noise-edges` gives the same sum at the codes nearest 5.15 and 5.85 GHz (two model runs side
 by side, about 11 minutes). The `loop_noise` bench prints the swing noise of the loop's reference
 at each corner, with no row.
+
+`make crossings` also judges two rows of `signoff/dev/crossings.toml` outside CI. The test path's
+chirp at 0.25 and 0.31 V a side where its CML latches have the least gain (`divider_sweep_low_gain`:
+ss with bcs passives at -40 and 85 C and 40 or 60 uA, ss with wcs passives at 85 C and 1.08 V,
+fast with 40 uA) reads 0.066 cycles at worst, and the whole macro at ss with bcs passives and
+40 uA (`test_count_ss_bcs`, extracted core) counts within -0.55 and -0.11 at codes 0 and 255
+(doc/notes/testpath-crossings.md).
 
 Outside CI, `make loop-margin` measures the amplitude loop's phase margin (at least 73 degrees on
 the extracted core against the 60 that the architecture asks for), `make crossings` runs the

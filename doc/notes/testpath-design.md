@@ -17,7 +17,7 @@ large margin at every corner.
 |---|---|---|
 | `bias` | VDD VSS IBIAS TEST_EN NB | IBIAS into a 1 um diode NMOS, whose gate NB is the mirror gate. TEST_EN = 0 opens the gate-drain transmission gate and clamps NB to VSS |
 | `cml_div2` | VDD VSS P N TEST_EN NB QP QN | CML divider by 2 with rppd loads. P and N reach the clock devices through 20 fF MIMs; the clock gates are biased from NB through 20 kohm |
-| `cml_div2_second` | VDD VSS CKP CKN NB QP QN | CML divider by 2 of the same kind at about a quarter of the current, clocked by the first divider through 10 fF MIMs; the clock gates are biased from NB through 40 kohm. It is off while NB is clamped |
+| `cml_div2_second` | VDD VSS CKP CKN NB QP QN | CML divider by 2 of the same kind at about four fifths of the current, clocked by the first divider through 16 fF MIMs; the clock gates are biased from NB through 40 kohm. It is off while NB is clamped |
 | `cml2cmos` | VDD VSS INP INN TEST_EN NB OUT | NMOS pair with a PMOS mirror, tail mirrored from NB, then three inverters. OUT is low while TEST_EN = 0 |
 | `tspc_div2` | VDD VSS CLK TEST_EN OUT | TSPC divider by 2 (QB fed back to D) with an output inverter. TEST_EN = 0 holds QB high |
 | `test_buf` | VDD VSS IN TEST_EN DIVCLK | NAND2 of IN and TEST_EN and an inverter, so DIVCLK is low while TEST_EN = 0 |
@@ -67,8 +67,10 @@ they are off (see testpath-mode-pull.md).
 ## Second CML divider
 
 The second divider is a copy of the first in kind, scaled to its input. Its clock devices are
-1 um copies of the diode (about 50 uA each at tt), clocked from QP and QN through 10 fF MIMs and
-biased from NB through 40 kohm rhigh resistors. The loads are 4.8 kohm and the latch pairs 2 um.
+2.75 um copies of the diode (about 140 uA each at tt), clocked from QP and QN through 16 fF MIMs
+and biased from NB through 40 kohm rhigh resistors. The loads are 2.4 kohm and the latch pairs
+8 um. These sizes hold its latches' gain where the loads are at bcs and at 85 C
+(testpath-second-divider-gain.md).
 A first try with a tail and a clock pair DC-coupled to QP and QN failed at slow at every
 frequency. QP and QN sit near 0.75 V there, which left the tail node at 0.15 V and the latch
 with 30 mV of swing.
@@ -117,58 +119,46 @@ counted. A wrong count moves the figure by a whole cycle or more.
 ## Results
 
 Schematic runs with `signoff sim signoff/anavarlc.toml BENCH --corner CORNER` at the
-specification's corners (tt 1.2 V 27 C, slow ss 1.08 V -40 C, fast ff 1.32 V 85 C), with the
-chain of two CML dividers and two TSPC stages, 250 mV per side unless noted.
+specification's corners (tt 1.2 V 27 C 50 uA, slow ss 1.08 V -40 C 40 uA, fast ff 1.32 V 85 C
+60 uA), 250 mV per side unless noted.
 
 | Bench | Corner | fin | ratio | i_cml_ma | i_cmos_ma | t_divclk_ns |
 |---|---|---|---|---|---|---|
-| testpath | tt | 4.4 GHz | 16 | 1.13 | 0.07 | 4.71 |
-| testpath | tt | 7.0 GHz | 16 | 1.14 | 0.11 | 5.08 |
-| testpath | slow | 4.4 GHz | 16 | 0.82 | 0.06 | 6.79 |
-| testpath | slow | 7.0 GHz | 16 | 0.81 | 0.10 | 4.61 |
-| testpath | fast | 4.4 GHz | 16 | 1.43 | 0.08 | 3.02 |
-| testpath | fast | 7.0 GHz | 16 | 1.46 | 0.12 | 3.54 |
+| testpath | tt | 4.4 GHz | 16 | 1.52 | 0.08 | 1.63 |
+| testpath | tt | 7.0 GHz | 16 | 1.51 | 0.13 | 1.63 |
+| testpath | slow | 4.4 GHz | 16 | 1.12 | 0.07 | 3.46 |
+| testpath | slow | 7.0 GHz | 16 | 1.08 | 0.11 | 3.46 |
+| testpath | fast | 4.4 GHz | 16 | 1.92 | 0.09 | 1.29 |
+| testpath | fast | 7.0 GHz | 16 | 1.94 | 0.14 | 1.29 |
 
-The cases that stopped the first cut at slow (6.37, 6.6 and 7.0 GHz, each with 220, 250, 300,
-360 and 400 mV per side) all read ratio 16. The budgets at tt are met: 1.14 mA for the bias, both
-CML dividers and the converter at 7.0 GHz (budget 1.2 mA) and 0.11 mA for the TSPC chain and
-buffer (budget 0.4 mA). IBIAS is 50 uA. The first DIVCLK edge comes 3 to 7 ns after TEST_EN
-rises, later than with one CML divider, because the second divider's clock bias settles through
-40 kohm.
+With IBIAS at 40, 50 and 60 uA at each corner the ratio is 16 at 4.4, 5.5 and 7.0 GHz in all 27
+runs (`--at ibias=40e-6,50e-6,60e-6 --at fin=4.4e9,5.5e9,7.0e9`). The TSPC chain and buffer draw
+0.13 mA at tt and 7.0 GHz (budget 0.4 mA). The bias, both CML dividers and the converter draw
+1.51 mA, over the plan's 1.2 mA, which is listed as open. The first DIVCLK edge comes 1.3 to
+3.5 ns after TEST_EN rises.
 
 The divider_sweep row runs `testpath_sweep.sp` with 5 fixed-seed mismatch samples at each corner
 and each swing. No period was wrong in any of the 30 runs.
 
 | Corner | 0.25 V a side | 0.55 V a side |
 |---|---|---|
-| tt | 0.027 to 0.028 | 0.026 to 0.028 |
-| slow | 0.038 to 0.040 | 0.038 to 0.040 |
-| fast | 0.022 to 0.023 | 0.021 to 0.022 |
+| tt | 0.031 to 0.032 | 0.031 to 0.032 |
+| slow | 0.043 to 0.044 | 0.043 to 0.044 |
+| fast | 0.025 to 0.026 | 0.024 to 0.025 |
 
 The figures are the worst input cycles in a period less 16 over the samples (row limit 0.5).
-Taken on to 8.4 GHz without mismatch at 250 mV per side, DIVCLK is right up to 8.1 GHz at slow
-and over the whole sweep at fast (development configuration). The crossings are in
-testpath-crossings.md.
+Taken on to 8.0 GHz at slow with 250 mV per side, DIVCLK is right up to 7.18 to 7.52 GHz over
+the 5 samples (development run of the same bench with `--at f_high=8.1e9 --at f_last=8.0e9`).
+The crossings are in testpath-crossings.md.
 
 | Bench | Corner | Figures |
 |---|---|---|
-| testpath_idle | fast | i_off_ua 0.18, i_on_ma 1.64 |
-| div_cin | tt | cin_on_ff 8.52, cin_off_ff 8.72, cin_diff_ff -0.20 |
-| div_cin | slow | cin_on_ff 8.94, cin_off_ff 8.96, cin_diff_ff -0.02 |
-| div_cin | fast | cin_on_ff 8.14, cin_off_ff 8.42, cin_diff_ff -0.29 |
+| testpath_idle | fast | i_off_ua 0.19, i_on_ma 2.13 |
+| div_cin | tt | cin_on_ff 9.51, cin_off_ff 9.62, cin_diff_ff -0.11 |
+| div_cin | slow | cin_on_ff 10.10, cin_off_ff 10.04, cin_diff_ff 0.06 |
+| div_cin | fast | cin_on_ff 8.91, cin_off_ff 9.15, cin_diff_ff -0.24 |
 
-The whole macro with the new chain, in the testmode bench (`signoff sim signoff/anavarlc.toml
-testmode --corner CORNER --at code=...`, schematic, the core's NMOS-input OTA), counts within one
-count at both ends of the code range at every corner.
-
-| Corner | Code | f_ghz | count | count_err | p_mw |
-|---|---|---|---|---|---|
-| tt | 0 | 4.695 | 23 | -0.48 | 8.89 |
-| tt | 255 | 6.366 | 31 | -0.83 | 6.96 |
-| slow | 0 | 4.638 | 24 | 0.81 | 5.88 |
-| slow | 255 | 6.354 | 32 | 0.23 | 4.79 |
-| fast | 0 | 4.748 | 23 | -0.74 | 12.61 |
-| fast | 255 | 6.264 | 32 | 0.68 | 10.68 |
+The whole macro's count and power in test mode are in the datasheet, from the sign-off run.
 
 ## Limits and open items
 
@@ -177,5 +167,5 @@ count at both ends of the code range at every corner.
   first divider's output), and it will lower the coupling by a few percent once extracted.
 - The mismatch runs cover the sweep only. The idle current and the input capacitance were run
   once per corner without mismatch.
-- Nothing here is extracted. The second divider's 4.8 kohm loads set its speed, so its wiring
-  will matter once it is drawn.
+- Nothing here is extracted. The first divider sets the chain's top frequency at slow with
+  60 uA, and both dividers' wiring will matter once they are drawn.

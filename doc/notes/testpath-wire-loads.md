@@ -13,7 +13,7 @@ to the next cell on its output.
 |---|---|---|
 | cml_div2 | MP, MN, QP, QN (latch nodes with the load bodies, output line) | 5 fF |
 | cml_div2 | CKP, CKN (clock gates behind the coupling MIMs) | 3 fF |
-| cml_div2_second | MP, MN, QP, QN | 4 fF |
+| cml_div2_second | MP, MN, QP, QN | 5 fF (4 fF before the pairs were widened) |
 | cml_div2_second | GP, GN | 2 fF |
 | cml2cmos | XD, XO, OUT / X1, X2 | 3 fF / 2 fF |
 | tspc_div2 | X, Y, QB / OUT | 2 fF / 3 fF |
@@ -50,3 +50,6 @@ load at unchanged widths, and did not look further.
 With the fix the chain divides by 16 up to 7.40 GHz at 0.25 V a side, 5.7 % over the test path's
 range, and up to 8.39 GHz at 0.55 V a side. The `divider_sweep` row judges 4.4 to 7.0 GHz at both
 swings with 5 mismatch samples at every corner.
+
+The second divider was resized again, for gain where the loads are at bcs, and its wire loads
+rose to 5 fF with it (testpath-second-divider-gain.md).
