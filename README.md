@@ -65,7 +65,7 @@ The project adds rows of its own for what the design review asks the benches to 
 | setpoint, amp_loop against a driven tank, 5 samples | 0.7 to 0.9 V | 0.722 V | slow, sample 2 (schematic) | met |
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
-| divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner (schematic) | met |
+| divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner, and at IBIAS 40 to 60 uA at each (schematic) | met |
 | divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.55 V, sample 2 (schematic, `signoff sim` of the resized second divider) | met |
 | testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |

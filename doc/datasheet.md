@@ -49,8 +49,8 @@ and fast (schematic runs of the bias block alone), which is over the 1.5 V that 
 rated for. The host's source must therefore be compliance-limited to VDD, as the benches model it,
 or switched off together with TEST_EN. With IBIAS missing in test mode the count reads 0.
 
-The corners are typical (tt, 1.2 V, 27 C), slow (ss, MIM and resistors at their worst case,
-1.08 V, -40 C) and fast (ff, best case, 1.32 V, 85 C).
+The corners are typical (tt, 1.2 V, 27 C, IBIAS 50 uA), slow (ss, MIM and resistors at their
+worst case, 1.08 V, -40 C, IBIAS 40 uA) and fast (ff, best case, 1.32 V, 85 C, IBIAS 60 uA).
 
 ## Electrical characteristics
 
