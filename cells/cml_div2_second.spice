@@ -13,7 +13,7 @@ XRP GP NB VSS rhigh w=0.5u l=15u
 XRN GN NB VSS rhigh w=0.5u l=15u
 
 * loads, about 2.4 kohm
-* Twice the current at half the load keeps the swing and halves the share of the wire loads.
+* More current into half the load keeps the swing and halves the share of the wire loads.
 * At 4.8 kohm and 50 uA the chain with its wire loads stopped at 6.53 GHz at slow.
 XRMP VDD MP VSS rppd w=1u l=9u
 XRMN VDD MN VSS rppd w=1u l=9u
