@@ -25,7 +25,7 @@ production tester reads the frequency as a number.
 
 ## Results
 
-The figures below come from the sign-off run inside the clean-clone CI run of commit 935d528
+The figures below come from the sign-off run inside the clean-clone CI run of commit da687f5
 (`signoff run signoff/anavarlc.toml` over the typical, slow and fast corners). The core,
 start-up, loop, stress, sweep and model rows simulate the drawn core through its Magic
 extraction, with every other block on the schematic with estimated wire loads. The test-mode
@@ -45,9 +45,9 @@ the run that gave it.
 | amp_loop_stability, settling after a step | at most 30 ns | 17.5 ns | slow, first_code 255 (extracted) | met |
 | phase_noise, Leeson estimate at 1 MHz from 5.5 GHz | at most -110 dBc/Hz | -116.0 dBc/Hz | tt, code 137 (model) | met |
 | model_agreement, codes 0, 128 and 255 | within 1.5 % | 0.29 % | tt, code 128 (model against extracted) | met |
-| test_count, count error at codes 0 and 255 | within 1 count | -0.45 | fast, code 255 (extracted core) | met |
+| test_count, count error at codes 0 and 255 | within 1 count | 0.83 | tt, code 255 (extracted core) | met |
 | main_tt and main, count error at code 128 | within 1 count | -0.06 | tt, code 128 (extracted core) | met |
-| power, test mode at typical | at most 15 mW | 9.21 mW | tt, code 0 (extracted core) | met |
+| power, test mode at typical | at most 15 mW | 9.41 mW | tt, code 0 (extracted core) | met |
 | counter_bench, counter_reset | 0 failures, 0 unknowns | 0, 0 | counter bench (Icarus) | met |
 | flow_setup_slow, flow_hold_slow | slack at least 0 | 0.255 ns, 0.386 ns | slow library, 5 % derate (routed) | met |
 | flow_setup_fast, flow_hold_fast | slack at least 0 | 1.338 ns, 0.134 ns | fast library, 5 % derate (routed) | met |
@@ -66,8 +66,8 @@ The project adds rows of its own for what the design review asks the benches to 
 | bias_alone, gm_bias alone from zero current | at most 10 ns | 1.64 ns | slow (schematic) | met |
 | encoder_logic, wrong encoder outputs | 0 | 0 | every corner (schematic) | met |
 | divider_ratio at 4.4 and 7.0 GHz, 250 mV | 16 | 16.00 | every corner, and at IBIAS 40 to 60 uA at each (schematic) | met |
-| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.55 V, sample 2 (schematic, `signoff sim` of the resized second divider) | met |
-| testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.18 uA | fast (schematic) | met |
+| divider_sweep, 4.4 to 7.0 GHz chirp, 5 samples | within 0.5 cycles | 0.044 cycles | slow, 0.55 V, sample 2 (schematic) | met |
+| testpath_idle, current with TEST_EN = 0 | at most 1 uA | 0.19 uA | fast (schematic) | met |
 | mode_input, divider input capacitance change | within 1 fF | -0.24 fF | fast (schematic) | met |
 | bank_states, cells in the wrong state at 64 codes | 0 | 0 | every corner (extracted core, DC) | met |
 | phase_noise_total, every term at 1 MHz from 5.5 GHz, an estimate | at most -110 dBc/Hz | -105.8 dBc/Hz | tt, code 137 (model, extracted core) | missed, open |
@@ -123,8 +123,8 @@ Verilog-A model (not part of CI either). `make model` compiles the model with Op
 `make flow` runs the counter through the kit's stock OpenROAD flow (results in `build/flow`). CI runs `.ci/run`, which checks for the
 tools (ngspice, OpenVAF, Icarus Verilog, Magic, OpenROAD, Yosys, `signoff`, KLayout's Python
 module, the kit and the OpenROAD flow scripts at `$FLOW_HOME`), calls `make test` and prints
-`signoff/pending`. On a clean clone with eight cores it took 36.4 minutes and 279 CPU-minutes
-for commit 935d528.
+`signoff/pending`. On a clean clone with eight cores it took 32.7 minutes and 252 CPU-minutes
+for commit da687f5.
 
 ## Sign-off
 

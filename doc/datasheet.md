@@ -54,7 +54,7 @@ worst case, 1.08 V, -40 C, IBIAS 40 uA) and fast (ff, best case, 1.32 V, 85 C, I
 
 ## Electrical characteristics
 
-Every figure comes from the sign-off run in the clean-clone CI run of commit 935d528
+Every figure comes from the sign-off run in the clean-clone CI run of commit da687f5
 (`signoff run signoff/anavarlc.toml`, inside `.ci/run`). Steps and codes come from the sweep
 bench (per-cell capacitance and the extracted bank wiring, 5 mismatch samples a corner). The
 core bench ran twice at each corner, from code 0 and from code 255; the swing columns give the
@@ -75,9 +75,9 @@ lower of the two runs at slow and the higher at fast.
 | Phase noise at 1 MHz from 5.5 GHz, Leeson estimate | | -116.0 | | at most -110 | dBc/Hz | model |
 | Phase noise at 1 MHz from 5.5 GHz, every term, estimate | | -105.8 | | at most -110 (project) | dBc/Hz | model, extracted core |
 | Model against transistors, codes 0, 128, 255 | | 0.29 | | at most 1.5 | % | model, extracted core |
-| Test-mode count error at code 0, 128, 255 | -0.40 to 0.08 | -0.17 to -0.06 | -0.45 to 0.03 | within 1 | counts | whole macro, extracted core |
-| Power in test mode, code 0 / 255 | 6.22 / 4.64 | 9.21 / 7.38 | 13.11 / 11.38 | 15 at typical | mW | whole macro, extracted core |
-| Test path current with TEST_EN = 0 | | | 0.18 | at most 1 | uA | schematic |
+| Test-mode count error at code 0, 128, 255 | 0.01 to 0.60 | -0.11 to 0.83 | -0.28 to 0.55 | within 1 | counts | whole macro, extracted core |
+| Power in test mode, code 0 / 255 | 6.35 / 4.77 | 9.41 / 7.57 | 13.35 / 11.63 | 15 at typical | mW | whole macro, extracted core |
+| Test path current with TEST_EN = 0 | | | 0.19 | at most 1 | uA | schematic |
 | Divider input capacitance, TEST_EN 1 less 0 | 0.06 | -0.11 | -0.24 | within 1 | fF | schematic |
 
 Two figures miss their limits, and both are listed as open in `signoff/pending`. The largest
@@ -147,7 +147,7 @@ crossings of slow transistors with fast passives at -40 and 85 C, slow transisto
 1.08 V, and fast transistors with 40 uA (schematic runs of the chirped test-path bench, design
 note on the test path at the crossings). At slow with 60 uA it stays right up to 7.06 GHz.
 
-Switching TEST_EN moves the tank frequency by at most 1.45 MHz (core bench, fast corner, code
+Switching TEST_EN moves the tank frequency by at most 1.70 MHz (core bench, fast corner, code
 255 after the step from code 0, extracted core), which is less than one code step there. The divider's input capacitance differs by at most
 0.25 fF between the two modes.
 
@@ -158,7 +158,8 @@ constrained at 2.2 ns and no routing violation.
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from the run folders of the same CI run.
+Each plot is drawn by `doc/plots.py` from the run folders of the clean-clone CI run of commit
+935d528, whose core, sweep and model figures equal those above.
 
 ![Frequency against code](img/frequency_code.png)
 
