@@ -89,8 +89,8 @@ at each corner, with no row.
 
 `make crossings` also judges two rows of `signoff/dev/crossings.toml` outside CI. The test path's
 chirp at 0.25 and 0.31 V a side where its CML latches have the least gain (`divider_sweep_low_gain`:
-ss with bcs passives at -40 and 85 C and 40 or 60 uA, ss with wcs passives at 85 C and 1.08 V,
-fast with 40 uA) reads 0.066 cycles at worst, and the whole macro at ss with bcs passives and
+ss with bcs passives at -40 C with 40 and 60 uA and at 85 C with 40 uA, ss with wcs passives at
+85 C and 1.08 V, fast with 40 uA) reads 0.066 cycles at worst, and the whole macro at ss with bcs passives and
 40 uA (`test_count_ss_bcs`, extracted core) counts within -0.55 and -0.11 at codes 0 and 255
 (doc/notes/testpath-crossings.md).
 

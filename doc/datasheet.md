@@ -141,11 +141,12 @@ count is 0.78125 MHz at WSEL 8.
 | DIVCLK for a settled count at DONE | above 109 MHz, or stopped |
 | SCK | at most REFCLK/16, SDO sampled on the rising edge |
 
-The test path divides by 16 from 4.4 to 7.0 GHz with 0.25 V a side or more. That holds at the
-three corners with 5 mismatch samples, at IBIAS 40 to 60 uA at each of them, and at the
-crossings of slow transistors with fast passives at -40 and 85 C, slow transistors at 85 C and
-1.08 V, and fast transistors with 40 uA (schematic runs of the chirped test-path bench, design
-note on the test path at the crossings). At slow with 60 uA it stays right up to 7.06 GHz.
+The test path divides by 16 from 4.4 to 7.0 GHz with 0.25 V a side or more. The chirped
+test-path bench shows it at the three corners with 5 mismatch samples and at the crossings of
+slow transistors with fast passives at -40 and 85 C, slow transistors at 85 C and 1.08 V, and
+fast transistors with 40 uA (design note on the test path at the crossings). The fixed-frequency
+bench gives ratio 16 at 4.4, 5.5 and 7.0 GHz with IBIAS 40, 50 and 60 uA at each corner. All of
+these are schematic runs. At slow with 60 uA the chain stays right up to 7.06 GHz.
 
 Switching TEST_EN moves the tank frequency by at most 1.70 MHz (core bench, fast corner, code
 255 after the step from code 0, extracted core), which is less than one code step there. The divider's input capacitance differs by at most
