@@ -1,6 +1,11 @@
 # anavarlc build and test
 
 PYTHON ?= python3
+
+# Magic, which draws the layout and which signoff runs to extract it, crashes at start-up when
+# HOME is unset, so it then gets the build folder
+export HOME ?= $(CURDIR)/build
+
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -22,7 +27,6 @@ build/cosim/counter.vvp: rtl/counter.sv
 	sh rtl/build_cosim.sh
 
 # Tank core GDS from the Magic script, with EXTBlock added over the rppd bodies
-# Magic crashes at start-up when HOME is unset, so it then gets the build folder as HOME.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -31,8 +35,7 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	rm -f $@ build/layout/core_magic.gds
 	mkdir -p build/layout
-	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
-	  < /dev/null > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
 
